@@ -1,0 +1,10 @@
+namespace eval piloop {
+    variable home [file dirname [file normalize [info script]]]
+}
+
+foreach part {format loop devices spec size cli} {
+    source [file join $::piloop::home $part.tcl]
+}
+unset part
+
+package provide piloop 0.1

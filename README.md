@@ -1,0 +1,22 @@
+# Piloop
+
+Piloop sizes the charge-pump loop of an integer-N synthesizer for a 400 to 600 MHz FSK transmitter on SKY130, and proves the sizing on a laid-out block, `chargepump` (differential pump, continuous-time CMFB, 3-bit Ip trim and loop filter). It is a Tcl package with a command line, `bin/piloop`.
+
+## Set-up and use
+
+Two commands do all the set-up on a fresh machine:
+
+    make        # sizes the default design and runs sign-off
+    make test   # runs the tcltest and pytest suites, last line "N passed, N failed"
+
+Both install the Python packages they need (numpy, scipy, sympy, pytest) where they are missing. They need tclsh, python3, ngspice, the SKY130 PDK under `$PDK_ROOT` and the sign-off command `signoff`, and stop with a message that names whichever is missing.
+
+    bin/piloop size [SPEC]
+
+sizes the loop of a SPEC, a Tcl file of `set` lines in SI units, and prints one table of the sized and the device-mapped figures. Without an argument it sizes examples/fsk_transmitter.tcl. A SPEC that fails an input check or gives an unstable or poorly damped discrete-time loop is refused with a message that names the input, exit status 1 and nothing on stdout. doc/sizing.rst describes the equations, the inputs and the refusals.
+
+## Sign-off
+
+Sign-off is the `signoff` command, configured in signoff/chargepump.toml, which includes the locked specification signoff/chargepump.limits.toml. The specification is a copy of the locked file and is never edited here. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on signoff/pending, the list of rows, cells, faults and views not yet met or built, which CI prints on every run.
+
+CI runs `bash .ci/run`, which runs `make test` and then `make`.
