@@ -1,0 +1,106 @@
+Design review
+=============
+
+The findings DR-1 to DR-11 come from the review of an earlier form of the design, listed in the design guide's review of the plan. The cases SR-1 to SR-5 come from a second review of the plan made by reading it and the specification. Each row names the test or run that covers it. Where the part that would cover it is not built yet, the row names that part, and its item stands on signoff/pending with the rule in its reason.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-1
+     - serious
+     - At ss_hot the resistor and capacitor corners move R2 by +15 % and C by +11.5 %, so damping sits about 21 % above a prediction made from drawn values. The res_xhigh_po body has tc1 = -2.47e-3/K in the model card (R2 0.78 times at 125 C), which ngspice-45 does not apply to the voltage-dependent body.
+     - `piloop predict CORNER` evaluates R2, C and C1 at the corner and takes the measured Ip of the applied code. Damping raised to 1.0. Sense resistors drawn at 30 MOhm.
+     - Not built yet: `piloop predict` and its test at ss_hot, and the crossing study (piloop:study:crossings).
+   * - DR-2
+     - serious
+     - At code 7 with both switches on, sinks 2.5 % strong need the common-mode sinks below zero, and the common mode collapses. Each output is a node of over 100 MOhm and under 0.5 pF, so compensating at the amplifier output cannot give a safe phase margin.
+     - Push-pull common-mode devices with at least 5 uA of range per output each way. Matched 2 pF capacitors from each output to vss make the outputs the dominant pole. Their differential half counts in C1. Row cm_ringing added.
+     - The sizing subtracts half of each common-mode and sense capacitor from C1 (doc/loop.rst, devices.test map-5). The cm bench is not built yet.
+   * - DR-3
+     - serious
+     - With rail-side switches, the source node of a wide PMOS source sags in the off time and recharges at each pulse, so the pump delivers 2 to 3 times Ip per unit of pulse width near lock. Crossover moves to 1.2 to 1.4 MHz and the margin falls to 25 to 32 degrees.
+     - Always-on sources steered by their own cascodes, no series switch. Pulse gain at 0.3, 1 and 3 ns, codes 0 and 7 and three output voltages, held within 5 % of 1 and used by the prediction.
+     - Not built yet: mismatch bench pulse_gain (chargepump:spec:updown_mismatch).
+   * - DR-4
+     - serious
+     - Reading the step-response peak from 100 ns cycle averages costs up to 6.6 % of wn by rounding and 13 % by a one-cycle slip, and overshoot barely moves between zeta = 0.81 and 0.99.
+     - Natural frequency and damping fitted by least squares to the whole cycle-averaged response with the discrete-time model.
+     - Not built yet: the fit and its tests on synthetic responses (chargepump:spec:wn_step, zeta_step).
+   * - DR-5
+     - serious
+     - Ip(1) 0.45 LSB high passes the trim row, yet at 1.19 times Kvco both codes miss by 10.8 %. A 0.05 grid over Kvco reads 10.0 % at 1.20 and passes.
+     - Exact worst cases between adjacent codes and at the ends. First trim step designed to 0.3 LSB, Ip(0) at most 39 uA.
+     - Not built yet: calibration routine and its test with that Ip table (chargepump:spec:calibration).
+   * - DR-6
+     - serious
+     - At 0.6 times Kvco and code 7, a lock point at Vd = +0.9 V puts the N+1 state at 1.067 V and the step overshoots to 1.20 V, past the pump's headroom.
+     - FSK lock window of -0.85 to +0.70 V for the N state, a requirement on the phase 2 VCO. Second settling run from +0.70 V.
+     - Not built yet: settling bench second run (chargepump:spec:settling). See SR-2.
+   * - DR-7
+     - moderate
+     - Ip = 0 gives an infinite R2 and a crash that names no input. fn = 2 MHz passes every input check and sizes a loop that oscillates after one FSK step.
+     - Finite positive inputs, whole N, C/C1 above 1, discrete-time stability and 35 degree margin, each refusal naming its input before anything is written.
+     - tests/spec.test, one case per refusal in tests/cases, fn 0.5 % past the margin bound (refuse_fn_past_margin) and just past stability (refuse_fn_past_pole).
+   * - DR-8
+     - moderate
+     - A check that looks only at the p+ ring and the source arrays passes a layout without its n-well ring or a dummy row of the MiM array or trim legs.
+     - The layout check covers both rings and every array drawn with dummies, located by markers, decided by geometry, failing on a missing marker.
+     - Not built yet: layout check and the faults nwell_ring_missing and mim_dummy_missing.
+   * - DR-9
+     - moderate
+     - Monte Carlo at 30 samples and the fault entries overran the CI budget.
+     - Every bench timed on the extracted netlist on two cores before it joins CI. Budget rebuilt with eight faults and 5 min of margin.
+     - Not built yet: no bench exists. CI times go into doc/ci.rst with the first bench.
+   * - DR-10
+     - moderate
+     - The MiM array with its dummy ring and the PMOS sources need more area than budgeted.
+     - Area budget rebuilt to about 46,500 um2, stretch row at 50,000.
+     - Not built yet: area row (no layout).
+   * - DR-11
+     - serious
+     - A buffer-held dump node needs a rail-to-rail input that 1.8 V does not allow. A series switch with a cascode per branch leaves a floating node that gives a pulse gain of 0.55 to 1.34 and 4.3 to 9.4 mV of ripple.
+     - Cascodes steer with their gates driven between the cascode bias and the rail. Dump clamp supplies 10 uA above 0.45 V at ss, -40 C.
+     - Not built yet: pump cells and the mismatch and ripple benches.
+
+Cases of the second review
+--------------------------
+
+Every case below holds for the plan as written. None could be simulated here, because the benches they concern are not built yet. The rule that mends each is written into the reason of its row on signoff/pending, so it is built with the bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 32 22
+
+   * - Id
+     - Case
+     - Rule
+     - Status
+   * - SR-1
+     - The 5 nA budget for random mismatch of the common-mode devices needs about 0.5 % matching at 1 uA. No row sees that leak: the ripple bench runs without mismatch, the mismatch bench subtracts the idle current and the cm bench reads only the common mode. A block reading 4.7 mV could reach about 6 mV in silicon.
+     - The cm bench prints the idle current through its floating source in every Monte Carlo sample. Its 3 sigma spread is held to 5 nA, and the ripple it causes (leak x 100 ns / C1) is added to the worst ripple reported.
+     - Not built yet, on the pending rows cm_error_mc and ripple.
+   * - SR-2
+     - No loop bench states its Kvco and code. At 100 MHz/V and code 2 the second settling run peaks near 0.88 V, but at 60 MHz/V and code 7 the step is 0.167 V and can reach the end of the control range. Ripple from reset-pulse mismatch grows 1.6 times from code 2 to code 7.
+     - Ripple and the second settling run use 60 MHz/V with its calibrated code at every corner. The crossing study adds 140 MHz/V.
+     - Not built yet, on the pending rows ripple and settling. The peak of the second run is estimated in doc/loop.rst.
+   * - SR-3
+     - The lock bench starts at Vd = 0 with no fc given. With fc = N x 10 MHz the VCO starts on frequency, so no bench slews the filter to an end of the lock window, where long pulses drive the outputs to the rails (Ip x R2 is 2.5 V at code 2).
+     - fc is set so that lock lies at Vd = -0.85 V for N = 40 and +0.70 V for N = 60. The bench starts at Vd = 0 and requires the final Vd and frequency.
+     - Not built yet, on the pending row lock.
+   * - SR-4
+     - The cm bench holds Vd at -0.9, 0 and +0.9 V, so the outputs reach only 0.45 and 1.35 V, while the control range ends at 0.4 and 1.4 V. A common-mode source that needs 0.43 V would pass.
+     - The cm bench runs at Vd = -1.0, 0 and +1.0 V, in the corner and Monte Carlo runs, and adds the up-only and dn-only pump states.
+     - Not built yet, on the pending rows cm_error and cm_error_mc.
+   * - SR-5
+     - The budget counts the sense resistors at 20 MOhm hot with low resistors, but no run applies the temperature drift to them, so hot ripple reads 0.3 to 0.5 mV low against a budget with no margin.
+     - The crossing study scales the sense resistors, as well as R2, by the model card's coefficient, and runs ripple at 125 C with low resistors against 5 mV.
+     - Not built yet, on the pending item piloop:study:crossings.

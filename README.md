@@ -13,7 +13,7 @@ Both install the Python packages they need (numpy, scipy, sympy, pytest) where t
 
     bin/piloop size [SPEC]
 
-sizes the loop of a SPEC, a Tcl file of `set` lines in SI units, and prints one table of the sized and the device-mapped figures. Without an argument it sizes examples/fsk_transmitter.tcl. A SPEC that fails an input check or gives an unstable or poorly damped discrete-time loop is refused with a message that names the input, exit status 1 and nothing on stdout. doc/sizing.rst describes the equations, the inputs and the refusals.
+sizes the loop of a SPEC, a Tcl file of `set` lines in SI units, and prints one table of the sized and the device-mapped figures. Without an argument it sizes examples/fsk_transmitter.tcl. A SPEC that fails an input check or gives an unstable or poorly damped discrete-time loop is refused with a message that names the input, exit status 1 and nothing on stdout. doc/loop.rst describes the equations, the inputs and the refusals.
 
 ## Sign-off
 
