@@ -71,10 +71,8 @@ proc piloop::loop::cubic_roots {b c d} {
     set p [expr {$b + $r}]
     set q [expr {$c + $r * $p}]
     set disc [expr {$p * $p - 4.0 * $q}]
-    # an exactly repeated pair is split by a part in 1e8 to keep the residues finite
-    set floor [expr {1e-16 * max($p * $p, abs($q))}]
-    if {abs($disc) <= $floor} {
-        set disc [expr {-$floor - 1e-300}]
+    if {abs($disc) <= 1e-14 * $p * $p} {
+        set disc 0.0
     }
     if {$disc >= 0} {
         set root [expr {sqrt($disc)}]
@@ -210,34 +208,49 @@ proc piloop::loop::dt_margin {K tz tp T} {
 }
 
 # step response of the continuous closed loop K (1 + s tz) / (tp s^3 + s^2 + K tz s + K)
+# Each term is {pole residue power} and adds residue t^power exp(pole t) to the error y(t) - 1.
 
 proc piloop::loop::step_terms {K tz tp} {
-    set terms {}
-    foreach pole [cubic_roots [expr {1.0 / $tp}] [expr {$K * $tz / $tp}] [expr {$K / $tp}]] {
-        # residue of H(s)/s at the pole
-        set numerator [cscale [cadd [cscale $pole $tz] {1.0 0.0}] $K]
-        set slope [cadd [cadd [cscale [cmul $pole $pole] [expr {3.0 * $tp}]] [cscale $pole 2.0]] [list [expr {$K * $tz}] 0.0]]
-        lappend terms [list $pole [cdiv $numerator [cmul $pole $slope]]]
+    lassign [cubic_roots [expr {1.0 / $tp}] [expr {$K * $tz / $tp}] [expr {$K / $tp}]] single first second
+
+    # two poles closer than a part in 1e4 are taken as one double pole, because
+    # the residues of a near pair grow as one over their distance and cancel
+    if {[cabs [csub $first $second]] > 1e-4 * [cabs $first]} {
+        set terms {}
+        foreach pole [list $single $first $second] {
+            set numerator [cscale [cadd [cscale $pole $tz] {1.0 0.0}] $K]
+            set slope [cadd [cadd [cscale [cmul $pole $pole] [expr {3.0 * $tp}]] [cscale $pole 2.0]] [list [expr {$K * $tz}] 0.0]]
+            lappend terms [list $pole [cdiv $numerator [cmul $pole $slope]] 0]
+        }
+        return $terms
     }
-    return $terms
+
+    # Y(s) = 1/s + a/(s - r) + b/(s - q) + c/(s - q)^2 with D(s) = tp (s - r)(s - q)^2
+    set r [lindex $single 0]
+    set q [expr {0.5 * ([lindex $first 0] + [lindex $second 0])}]
+    set a [expr {$K * ($tz * $r + 1.0) / ($r * $tp * ($r - $q) * ($r - $q))}]
+    set c [expr {$K * ($tz * $q + 1.0) / ($q * $tp * ($q - $r))}]
+    set b [expr {$K * ($tz * $q * ($q - $r) - ($tz * $q + 1.0) * (2.0 * $q - $r)) / ($tp * $q * $q * ($q - $r) * ($q - $r))}]
+    list [list [list $r 0.0] [list $a 0.0] 0] [list [list $q 0.0] [list $b 0.0] 0] [list [list $q 0.0] [list $c 0.0] 1]
 }
 
 proc piloop::loop::step_error {terms t} {
     set sum 0.0
     foreach term $terms {
-        lassign $term pole residue
+        lassign $term pole residue power
         lassign $pole pr pi
         lassign $residue rr ri
-        set sum [expr {$sum + exp($pr * $t) * ($rr * cos($pi * $t) - $ri * sin($pi * $t))}]
+        set sum [expr {$sum + $t ** $power * exp($pr * $t) * ($rr * cos($pi * $t) - $ri * sin($pi * $t))}]
     }
     return $sum
 }
 
+# bounds |y(t) - 1| from above at t and every later time past the peak of any t exp(pole t) term
 proc piloop::loop::step_envelope {terms t} {
     set sum 0.0
     foreach term $terms {
-        lassign $term pole residue
-        set sum [expr {$sum + [cabs $residue] * exp([lindex $pole 0] * $t)}]
+        lassign $term pole residue power
+        set sum [expr {$sum + [cabs $residue] * $t ** $power * exp([lindex $pole 0] * $t)}]
     }
     return $sum
 }

@@ -52,9 +52,9 @@ test cubic-2 {a complex pair} {
     sorted_roots 3 7 5
 } {{-1.000000 -2.000000} {-1.000000 0.000000} {-1.000000 2.000000}}
 
-test cubic-3 {a repeated pair is split, not lost} {
+test cubic-3 {a repeated pair is returned twice} {
     sorted_roots 4 5 2
-} {{-1.000000 -0.000000} {-1.000000 0.000000} {-2.000000 0.000000}}
+} {{-1.000000 0.000000} {-1.000000 0.000000} {-2.000000 0.000000}}
 
 test step-1 {the step error starts at minus one} {
     set k [piloop::loop::constants 50e3 15.8e-12 1.58e-12 50 5000.0]
