@@ -16,7 +16,13 @@ proc piloop::cli::main {arguments} {
                 puts stderr $usage
                 return 2
             }
-            set path [expr {[llength $arguments] == 2 ? [lindex $arguments 1] : [default_spec]}]
+            if {[llength $arguments] == 2} {
+                set path [lindex $arguments 1]
+                set title "piloop size $path"
+            } else {
+                set path [default_spec]
+                set title "piloop size, default spec examples/fsk_transmitter.tcl"
+            }
             if {[catch {piloop::size::run [piloop::spec::read_file $path]} result options]} {
                 if {[lrange [dict get $options -errorcode] 0 1] eq {PILOOP REFUSED}} {
                     puts stderr "piloop: refused, $result"
@@ -24,7 +30,7 @@ proc piloop::cli::main {arguments} {
                 }
                 return -options $options $result
             }
-            puts [piloop::size::report $result "piloop size $path"]
+            puts [piloop::size::report $result $title]
             return 0
         }
         tables - netlist - calibrate - predict {
