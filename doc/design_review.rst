@@ -74,7 +74,7 @@ Findings of the first review
 Cases of the second review
 --------------------------
 
-Every case below holds for the plan as written. None could be simulated here, because the benches they concern are not built yet. The rule that mends each is written into the reason of its row on signoff/pending, so it is built with the bench.
+Every case below holds for the plan as written. The benches they concern are not built yet, so the rule that mends each is written into the reason of its row on signoff/pending, to be built with the bench. SR-2 was also run in the cycle-by-cycle model of the loop with ideal blocks (checks/fsk_step.py).
 
 .. list-table::
    :header-rows: 1
@@ -91,7 +91,7 @@ Every case below holds for the plan as written. None could be simulated here, be
    * - SR-2
      - No loop bench states its Kvco and code. At 100 MHz/V and code 2 the second settling run peaks near 0.88 V, but at 60 MHz/V and code 7 the step is 0.167 V and can reach the end of the control range. Ripple from reset-pulse mismatch grows 1.6 times from code 2 to code 7.
      - Ripple and the second settling run use 60 MHz/V with its calibrated code at every corner. The crossing study adds 140 MHz/V.
-     - Not built yet, on the pending rows ripple and settling. The peak of the second run is estimated in doc/loop.rst.
+     - Not built yet, on the pending rows ripple and settling. `python3 checks/fsk_step.py` puts the peak of Vd in that step at 0.998 V with the sized filter, 1.6 mV inside the control range, against 0.18 V above the start at 100 MHz/V and code 2 (doc/loop.rst).
    * - SR-3
      - The lock bench starts at Vd = 0 with no fc given. With fc = N x 10 MHz the VCO starts on frequency, so no bench slews the filter to an end of the lock window, where long pulses drive the outputs to the rails (Ip x R2 is 2.5 V at code 2).
      - fc is set so that lock lies at Vd = -0.85 V for N = 40 and +0.70 V for N = 60. The bench starts at Vd = 0 and requires the final Vd and frequency.

@@ -191,6 +191,49 @@ Checks of the sizing
    * - checks/derive_loop.py, sympy derivation from the block diagram
      - wn and zeta above, and the differences from the paper below
 
+Cycle-by-cycle model
+--------------------
+
+checks/fsk_step.py runs an FSK step of one in an event-driven model of the loop with ideal blocks: a tri-state phase detector, an ideal pump, the exact filter and a linear VCO whose divider counts whole cycles. It checks the linear models above and estimates the peak of Vd, which includes the pump pulses across R2 and C1. tests/test_fsk_step.py holds its cycle averages against an independent impulse-invariant recursion built with scipy. The figures below were printed by `python3 checks/fsk_step.py`, with the sized filter and a step from N = 50 to 51.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 14 14 16 16
+
+   * - Case
+     - Kvco
+     - Ip
+     - Vd before
+     - Vd peak
+     - Overshoot
+     - Settling
+   * - nominal
+     - 100 MHz/V
+     - 50 uA
+     - 0 V
+     - 0.180 V
+     - 22.4 %
+     - 1.570 us
+   * - slow VCO, code 7
+     - 60 MHz/V
+     - 81.25 uA
+     - +0.70 V
+     - 0.998 V
+     - 22.4 %
+     - 1.598 us
+   * - fast VCO, code 0
+     - 140 MHz/V
+     - 37.5 uA
+     - -0.85 V
+     - -0.721 V
+     - 22.2 %
+     - 1.519 us
+
+The impulse-invariant model gives 22.5 % and 1.567 us for the nominal case, so the discrete-time loop describes the pulsed pump closely. The continuous estimate of the table above (1.595 us) settles about 25 ns later than the cycle averages in every case. With the slowest VCO and the largest code, a step from the top of the lock window at +0.70 V brings Vd within 1.6 mV of the +1.0 V end of the control range, which leaves almost no room for the transistor pump.
+
+Differences from the paper
+--------------------------
+
 Equations 3 to 5 of "A Programmable FSK-Modulator in 350nm CMOS Technology" (section II.B) differ from the derivation, which rules. The differences below are found by `python3 checks/derive_loop.py` and held by tests/test_derive_loop.py.
 
 .. list-table::
