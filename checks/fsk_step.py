@@ -91,13 +91,8 @@ class Filter:
 
 def extremes(values):
     """highest and lowest of a sequence"""
-    peak = trough = None
-    for value in values:
-        if peak is None or value > peak:
-            peak = value
-        if trough is None or value < trough:
-            trough = value
-    return peak, trough
+    values = list(values)
+    return max(values), min(values)
 
 
 def settling_time(times, frequencies, target, band, start):

@@ -1,4 +1,5 @@
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -140,3 +141,12 @@ def test_calibrated_codes():
     assert fs.calibrated_code(140e6) == 0
     with pytest.raises(ValueError):
         fs.calibrated_code(40e6)
+
+
+def test_sized_filter_follows_the_tool():
+    root = Path(__file__).resolve().parents[1]
+    done = subprocess.run(["tclsh", "tests/values.tcl", "examples/fsk_transmitter.tcl"],
+                          cwd=root, capture_output=True, text=True, check=True)
+    values = dict(line.split(" ", 1) for line in done.stdout.splitlines())
+    for name, value in (("C", fs.C_SIZED), ("R2", fs.R2_SIZED), ("C1", fs.C1_SIZED)):
+        assert value == pytest.approx(float(values[f"filter.{name}"]), rel=1e-3), name

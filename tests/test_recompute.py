@@ -99,21 +99,12 @@ def test_largest_differences():
 
 # hand calculation of the default design
 
-def tcl_figures(R2, C, C1, N, gain, fref):
-    script = f"""lappend auto_path {{{ROOT}}}
-package require piloop
-dict for {{k v}} [piloop::loop::figures {R2!r} {C!r} {C1!r} {N} {gain!r} {fref!r}] {{ puts "$k $v" }}
-"""
-    done = subprocess.run(["tclsh"], input=script, capture_output=True, text=True, check=True)
-    return dict(line.split(" ", 1) for line in done.stdout.splitlines())
-
-
 def default_at(N, factor):
-    """sized figures of the default spec at (N, factor), from both sides"""
+    """sized lag of the default spec at (N, factor), from the recomputation"""
     spec = rl.check_spec(rl.read_spec(DEFAULT))
     filt = rl.size_filter(spec)
     args = (filt["R2"], filt["C"], filt["C1"], N, spec["Ip"] * spec["Kvco"] * factor, spec["fref"])
-    return float(tcl_figures(*args)["lag"]), rl.figures(*args)["lag"]
+    return rl.figures(*args)["lag"]
 
 
 # (label, name in values.tcl, printed value, scale, decimals)
@@ -133,15 +124,12 @@ HAND_TABLE = [
 ]
 
 
+# tests/loop.test holds the Tcl side of the same table
 @pytest.mark.parametrize("label, name, printed, scale, decimals", HAND_TABLE, ids=[re.sub(r"\W+", "_", row[0]).strip("_") for row in HAND_TABLE])
 def test_hand_table(label, name, printed, scale, decimals):
-    if isinstance(name, tuple):
-        values = {"tcl": default_at(*name)[0], "scipy": default_at(*name)[1]}
-    else:
-        values = {"tcl": float(tcl_values(DEFAULT)[name]), "scipy": float(py_values(DEFAULT)[name])}
-    for side, value in values.items():
-        assert abs(value / scale - printed) <= 0.5 * 10.0**-decimals, \
-            f"{label}: {side} gives {value / scale:.{decimals + 2}f}"
+    value = default_at(*name) if isinstance(name, tuple) else float(py_values(DEFAULT)[name])
+    assert abs(value / scale - printed) <= 0.5 * 10.0**-decimals, \
+        f"{label}: scipy gives {value / scale:.{decimals + 2}f}"
 
 
 # discrete-time poles, second route
