@@ -34,11 +34,11 @@ def read_spec(path):
             line = re.sub(r";\s*#.*$", "", raw).strip()
             if not line or line.startswith("#"):
                 continue
-            match = re.fullmatch(r"set\s+(\w+)\s+(\S+?)\s*;?", line)
+            match = re.fullmatch(r'set\s+(\w+)\s+(?:\{([^{}"\s]*)\}|"([^{}"\s]*)"|([^{}"\s;]+))\s*;?', line)
             if not match:
                 raise ValueError(f"{path}:{number}: not a `set NAME VALUE` line: {raw.strip()}")
-            name, text = match.groups()
-            values[name] = text.strip("{}\"")
+            name = match.group(1)
+            values[name] = next(text for text in match.groups()[1:] if text is not None)
     return values
 
 

@@ -211,3 +211,12 @@ def test_made_up_settling(separation):
     _, _, _, settled, expected = made_up_run(separation)
     assert settled == pytest.approx(expected, rel=1e-4), \
         f"settling_time {settled * 1e6:.4f} us, scipy {expected * 1e6:.4f} us"
+
+
+# the recomputation refuses what the tool refuses
+@pytest.mark.parametrize("case", ["refuse_garbled", "refuse_missing_ip", "refuse_zeta_nan",
+                                  "refuse_command", "no_such_spec"])
+def test_recompute_refuses(case):
+    done = subprocess.run([sys.executable, "checks/recompute_loop.py", f"tests/cases/{case}.tcl"],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode != 0 and not done.stdout
