@@ -2,14 +2,17 @@ PYTHON ?= python3
 SPEC ?= examples/fsk_transmitter.tcl
 PYTHON_PACKAGES = numpy scipy sympy pytest
 
-.PHONY: all tools setup size signoff test clean
+.PHONY: all tools setup size layout signoff test clean
 
-all: size signoff
+all: size layout signoff
 
 tools:
 	@command -v tclsh >/dev/null || { echo "make: tclsh is missing (apt-get install tcl)" >&2; exit 1; }
 	@command -v $(PYTHON) >/dev/null || { echo "make: $(PYTHON) is missing" >&2; exit 1; }
 	@command -v ngspice >/dev/null || { echo "make: ngspice is missing" >&2; exit 1; }
+	@command -v magic >/dev/null || { echo "make: magic is missing" >&2; exit 1; }
+	@command -v netgen >/dev/null || { echo "make: netgen is missing" >&2; exit 1; }
+	@command -v klayout >/dev/null || { echo "make: klayout is missing" >&2; exit 1; }
 	@command -v signoff >/dev/null || { echo "make: signoff is missing, the project's sign-off command" >&2; exit 1; }
 	@[ -n "$$PDK_ROOT" ] && [ -d "$$PDK_ROOT/sky130A" ] || { echo "make: PDK_ROOT is not set or holds no sky130A" >&2; exit 1; }
 
@@ -22,7 +25,26 @@ size: setup
 	tclsh bin/piloop size $(SPEC) > build/size/$(basename $(notdir $(SPEC))).txt
 	@cat build/size/$(basename $(notdir $(SPEC))).txt
 
-signoff: setup
+MAGIC ?= magic
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS = cp_bias cp_core chargepump
+
+# subcells first, the top cell reads their .mag and .exits files
+layout: tools
+	@command -v $(MAGIC) >/dev/null || { echo "make: magic is missing" >&2; exit 1; }
+	@[ -n "$$PDK_ROOT" ] && [ -f "$(MAGICRC)" ] || { echo "make: PDK_ROOT is not set or holds no sky130A magic set-up" >&2; exit 1; }
+	@mkdir -p build/layout
+	@for cell in $(LAYOUT_CELLS); do \
+		rm -f build/layout/$$cell.gds; \
+		$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1; \
+		if [ ! -f build/layout/$$cell.gds ] || grep -q "^Error" build/layout/$$cell.log; then \
+			grep -i "error" build/layout/$$cell.log >&2; \
+			echo "make: layout of $$cell failed, see build/layout/$$cell.log" >&2; exit 1; \
+		fi; \
+		grep "magic drc" build/layout/$$cell.log; \
+	done
+
+signoff: setup layout
 	signoff run signoff/chargepump.toml
 
 test: setup

@@ -1,0 +1,161 @@
+import os
+import sys
+
+from benchdata import BenchError, read_columns
+
+CODES_DC = (0, 2, 7)
+CODES_PULSE = (0, 7)
+OUTPUTS_PULSE = ("0.45", "0.9", "1.35")
+PULSE_WIDTHS = (0.3e-9, 1e-9, 3e-9)
+PULSES = 2 * len(PULSE_WIDTHS)
+DUMP = "v(xdut.xcore.dump)"
+DUMP_EXTRACTED = {DUMP: ("v(xdut.xcore_dump)",)}
+
+
+def source_currents(folder, code):
+    """sweep voltage of outp and the four source currents, each steered to its output less idle"""
+    table = {}
+    for state in ("idle", "up", "dn"):
+        table[state] = read_columns(os.path.join(folder, f"mismatch_{state}_{code}.txt"),
+                                    ("v-sweep", "i(vp)", "i(vn)", DUMP), DUMP_EXTRACTED)
+    sweep = table["idle"]["v-sweep"]
+    for state in ("up", "dn"):
+        if table[state]["v-sweep"] != sweep:
+            raise BenchError(f"code {code}: the {state} sweep does not match the idle sweep")
+    idle, up, dn = table["idle"], table["up"], table["dn"]
+    currents = {
+        "outp up": [a - b for a, b in zip(up["i(vp)"], idle["i(vp)"])],
+        "outp dn": [b - a for a, b in zip(dn["i(vp)"], idle["i(vp)"])],
+        "outn up": [a - b for a, b in zip(dn["i(vn)"], idle["i(vn)"])],
+        "outn dn": [b - a for a, b in zip(up["i(vn)"], idle["i(vn)"])],
+    }
+    for name, values in currents.items():
+        if min(values) <= 0:
+            raise BenchError(f"code {code}: the {name} source delivers no current somewhere in the sweep")
+    dump = idle[DUMP] + up[DUMP] + dn[DUMP]
+    return sweep, currents, dump, idle[DUMP]
+
+
+def mismatch(sweep, currents):
+    """worst abs(Iup - Idn) over their mean, in %, with the output and its voltage"""
+    worst = None
+    for side in ("outp", "outn"):
+        for k, v in enumerate(sweep):
+            up, dn = currents[f"{side} up"][k], currents[f"{side} dn"][k]
+            value = abs(up - dn) / ((up + dn) / 2) * 100
+            voltage = v if side == "outp" else 1.8 - v
+            if worst is None or value > worst[0]:
+                worst = (value, side, voltage)
+    return worst
+
+
+def interpolate(xs, ys, x):
+    for k in range(len(xs) - 1):
+        if xs[k] <= x <= xs[k + 1] or xs[k] >= x >= xs[k + 1]:
+            return ys[k] + (ys[k + 1] - ys[k]) * (x - xs[k]) / (xs[k + 1] - xs[k])
+    raise BenchError(f"{x} V lies outside the sweep")
+
+
+def pulses(time, signal, level):
+    """(rise, fall) times of each pulse, at the level crossings"""
+    edges = []
+    for k in range(1, len(time)):
+        a, b = signal[k - 1] - level, signal[k] - level
+        if (a < 0) != (b < 0):
+            edges.append(time[k - 1] + (time[k] - time[k - 1]) * a / (a - b))
+    if len(edges) % 2:
+        raise BenchError("up ends high")
+    return list(zip(edges[0::2], edges[1::2]))
+
+
+def charge(time, current, start, stop, base_start):
+    """integral of the current less its mean over base_start..start, from start to stop"""
+    def integral(a, b):
+        total = 0.0
+        for k in range(1, len(time)):
+            t0, t1 = max(time[k - 1], a), min(time[k], b)
+            if t1 <= t0:
+                continue
+            slope = (current[k] - current[k - 1]) / (time[k] - time[k - 1])
+            i0 = current[k - 1] + slope * (t0 - time[k - 1])
+            i1 = current[k - 1] + slope * (t1 - time[k - 1])
+            total += (i0 + i1) / 2 * (t1 - t0)
+        return total
+    base = integral(base_start, start) / (start - base_start)
+    return integral(start, stop) - base * (stop - start)
+
+
+def pulse_gains(path, dc_source, dc_sink):
+    """charge per unit of pulse width over the dc current, source on outp and sink on outn, per width"""
+    table = read_columns(path, ("time", "v(up)", "i(vp)", "i(vn)"))
+    time = table["time"]
+    found = pulses(time, table["v(up)"], 0.9)
+    if len(found) != PULSES:
+        raise BenchError(f"{path}: {len(found)} up pulses where {PULSES} were expected")
+    charges = []
+    for k, (rise, fall) in enumerate(found):
+        start = rise - 1e-9
+        stop = found[k + 1][0] - 1e-9 if k + 1 < len(found) else time[-1]
+        source = charge(time, table["i(vp)"], start, stop, start - 0.5e-9)
+        sink = -charge(time, table["i(vn)"], start, stop, start - 0.5e-9)
+        charges.append((fall - rise, source, sink))
+    gains = []
+    for k, width in enumerate(PULSE_WIDTHS):
+        (w0, source0, sink0), (w1, source1, sink1) = charges[2 * k], charges[2 * k + 1]
+        if not w0 < width < w1:
+            raise BenchError(f"{path}: pulses of {w0 * 1e9:.3f} and {w1 * 1e9:.3f} ns do not straddle {width * 1e9:g} ns")
+        gains.append((width, (source1 - source0) / (w1 - w0) / dc_source, (sink1 - sink0) / (w1 - w0) / dc_sink))
+    return gains
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        try:
+            with open(os.path.join(folder, "mismatch_mode.txt")) as handle:
+                mode = handle.read().split()
+        except OSError as error:
+            raise BenchError(f"mismatch_mode.txt: {error.strerror}") from None
+        if mode not in (["corner"], ["sample"]):
+            raise BenchError(f"mismatch_mode.txt: unknown mode {' '.join(mode)}")
+
+        worst, dumps, sweeps = None, [], {}
+        for code in CODES_DC:
+            sweep, currents, dump, dump_idle = source_currents(folder, code)
+            sweeps[code] = (sweep, currents, dump_idle)
+            dumps += dump
+            value, side, voltage = mismatch(sweep, currents)
+            if worst is None or value > worst[0]:
+                worst = (value, side, voltage, code)
+        figures = {
+            "worst_pct": worst[0],
+            "worst_code": worst[3],
+            "worst_v": worst[2],
+            "dump_v": interpolate(sweeps[7][0], sweeps[7][2], 0.9),
+            "dump_min_v": min(dumps),
+            "dump_max_v": max(dumps),
+        }
+
+        if mode == ["corner"]:
+            gains = []
+            for code in CODES_PULSE:
+                sweep, currents, _ = sweeps[code]
+                for out in OUTPUTS_PULSE:
+                    dc_source = interpolate(sweep, currents["outp up"], float(out))
+                    dc_sink = interpolate(sweep, currents["outn dn"], float(out))
+                    path = os.path.join(folder, f"mismatch_pulse_{code}_{out}.txt")
+                    for width, source, sink in pulse_gains(path, dc_source, dc_sink):
+                        gains += [source, sink]
+            figures["pulse_gain"] = max(gains, key=lambda gain: abs(gain - 1))
+            figures["pulse_gain_min"] = min(gains)
+            figures["pulse_gain_max"] = max(gains)
+    except BenchError as error:
+        print(f"mismatch.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

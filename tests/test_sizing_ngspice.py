@@ -1,0 +1,110 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "checks"))
+
+import spice
+
+# the hand calculation of doc/sizing.rst for the up source at ss, 125 C, code 7
+MOBILITY = 0.01217 * 0.95        # u0 of the kit's pfet bin for l = 2 um, times the ss factor, m2/Vs
+OXIDE = 4.23e-9                  # toxe, m
+SLOPE = 1.3
+TEMPERATURE = 398.15
+RATIO = 400 / 2                  # W/L of one up source
+IP_CODE7 = 81.25e-6
+
+
+def hand_edge(current=IP_CODE7):
+    cox = 3.9 * 8.854e-12 / OXIDE
+    thermal = 1.380649e-23 * TEMPERATURE / 1.602177e-19
+    mobility = MOBILITY * (TEMPERATURE / 300.15) ** -1.5
+    specific = 2 * SLOPE * mobility * cox * RATIO * thermal ** 2
+    inversion = current / specific
+    forward = math.log(math.exp(math.sqrt(inversion)) - 1)
+    reverse = math.log(math.exp(math.sqrt(0.05 * inversion)) - 1)
+    return 2 * thermal * (forward - reverse), inversion
+
+
+def test_hand_numbers_of_the_manual():
+    edge, inversion = hand_edge()
+    assert inversion == pytest.approx(2.15, abs=0.01)
+    assert edge == pytest.approx(0.148, abs=0.001)
+
+
+@pytest.fixture(scope="module")
+def simulated(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("edge")
+    source = "xdut.xcore.xsrc_p_up.msky130_fd_pr__pfet_01v8"
+    bench = spice.header("ss", 125) + spice.schematic() + f"""
+xdut vdd 0 up dn trim0 trim1 trim2 ibias outp outn chargepump
+vdd vdd 0 1.8
+ibias 0 ibias 10u
+vup up 0 1.8
+vdn dn 0 0
+vtrim0 trim0 0 1.8
+vtrim1 trim1 0 1.8
+vtrim2 trim2 0 1.8
+vp outp 0 0.9
+vn outn 0 0.9
+.control
+set wr_singlescale
+set wr_vecnames
+op
+wrdata op.txt v(xdut.vbp) v(xdut.xcore.s_p_up) @m.{source}[id] @m.{source}[vdsat]
+.endc
+.end
+"""
+    spice.run(bench, folder / "op")
+    op = spice.table(folder / "op" / "op.txt", ("v(xdut.vbp)", "v(xdut.xcore.s_p_up)"))
+    gate = op["v(xdut.vbp)"][0]
+
+    # the same 40 fingers alone, gate held at the operating point, drain swept
+    sweep = spice.header("ss", 125) + f"""
+vdd vdd 0 1.8
+vg g 0 {gate}
+vd d 0 1.8
+xsource d g vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 m=40
+.control
+set wr_singlescale
+set wr_vecnames
+dc vd 1.8 1.2 -0.002
+wrdata sweep.txt i(vd)
+.endc
+.end
+"""
+    spice.run(sweep, folder / "sweep")
+    table = spice.table(folder / "sweep" / "sweep.txt", ("v-sweep", "i(vd)"))
+    drain = [1.8 - v for v in table["v-sweep"]]
+    current = [-i for i in table["i(vd)"]]
+    k3, k6 = drain.index(min(drain, key=lambda d: abs(d - 0.3))), drain.index(min(drain, key=lambda d: abs(d - 0.6)))
+    slope = (current[k6] - current[k3]) / (drain[k6] - drain[k3])
+    ratio = [i / (current[k3] + slope * (d - drain[k3])) for d, i in zip(drain, current)]
+    edge = next(d for d, r in zip(drain, ratio) if r >= 0.95)
+    with open(folder / "op" / "op.txt") as handle:
+        names, values = handle.read().split("\n")[:2]
+    columns = dict(zip(names.split(), map(float, values.split())))
+    return {
+        "edge": edge,
+        "vdsat": columns[f"@m.{source}[vdsat]"],
+        "current": columns[f"@m.{source}[id]"],
+        "drain": 1.8 - op["v(xdut.xcore.s_p_up)"][0],
+    }
+
+
+def test_up_source_current_is_ip(simulated):
+    assert simulated["current"] == pytest.approx(IP_CODE7, rel=0.05)
+
+
+def test_hand_edge_against_the_swept_edge(simulated):
+    assert hand_edge()[0] == pytest.approx(simulated["edge"], rel=0.2)
+
+
+def test_hand_edge_against_bsim_vdsat(simulated):
+    assert hand_edge()[0] == pytest.approx(simulated["vdsat"], rel=0.2)
+
+
+def test_up_source_sits_above_its_edge(simulated):
+    assert simulated["drain"] > simulated["edge"]
