@@ -7,7 +7,8 @@ CODES_DC = (0, 2, 7)
 CODES_PULSE = (0, 7)
 OUTPUTS_PULSE = ("0.45", "0.9", "1.35")
 PULSE_WIDTHS = (0.3e-9, 1e-9, 3e-9)
-PULSES = 2 * len(PULSE_WIDTHS)
+PULSES = 1 + 2 * len(PULSE_WIDTHS)
+CHARGE_SCALE = 1e-12
 DUMP = "v(xdut.xcore.dump)"
 DUMP_EXTRACTED = {DUMP: ("v(xdut.xcore_dump)",)}
 
@@ -68,36 +69,36 @@ def pulses(time, signal, level):
     return list(zip(edges[0::2], edges[1::2]))
 
 
-def charge(time, current, start, stop, base_start):
-    """integral of the current less its mean over base_start..start, from start to stop"""
-    def integral(a, b):
-        total = 0.0
-        for k in range(1, len(time)):
-            t0, t1 = max(time[k - 1], a), min(time[k], b)
-            if t1 <= t0:
-                continue
-            slope = (current[k] - current[k - 1]) / (time[k] - time[k - 1])
-            i0 = current[k - 1] + slope * (t0 - time[k - 1])
-            i1 = current[k - 1] + slope * (t1 - time[k - 1])
-            total += (i0 + i1) / 2 * (t1 - t0)
-        return total
-    base = integral(base_start, start) / (start - base_start)
-    return integral(start, stop) - base * (stop - start)
+def sample(time, signal, at):
+    for k in range(1, len(time)):
+        if time[k - 1] <= at <= time[k]:
+            if time[k] == time[k - 1]:
+                return signal[k]
+            return signal[k - 1] + (signal[k] - signal[k - 1]) * (at - time[k - 1]) / (time[k] - time[k - 1])
+    raise BenchError(f"{at * 1e9:.3f} ns lies outside the transient")
+
+
+def charge(time, integral, start, stop, base_start):
+    """charge from start to stop of an integrated current, less the drift of base_start..start"""
+    drift = (sample(time, integral, start) - sample(time, integral, base_start)) / (start - base_start)
+    return sample(time, integral, stop) - sample(time, integral, start) - drift * (stop - start)
 
 
 def pulse_gains(path, dc_source, dc_sink):
-    """charge per unit of pulse width over the dc current, source on outp and sink on outn, per width"""
-    table = read_columns(path, ("time", "v(up)", "i(vp)", "i(vn)"))
+    """charge per unit of pulse width over the dc current, source on outp and sink on outn, per width;
+    the first pulse only settles the rails"""
+    table = read_columns(path, ("time", "v(up)", "v(charge_p)", "v(charge_n)"))
     time = table["time"]
     found = pulses(time, table["v(up)"], 0.9)
     if len(found) != PULSES:
         raise BenchError(f"{path}: {len(found)} up pulses where {PULSES} were expected")
     charges = []
-    for k, (rise, fall) in enumerate(found):
+    for k in range(1, len(found)):
+        rise, fall = found[k]
         start = rise - 1e-9
         stop = found[k + 1][0] - 1e-9 if k + 1 < len(found) else time[-1]
-        source = charge(time, table["i(vp)"], start, stop, start - 0.5e-9)
-        sink = -charge(time, table["i(vn)"], start, stop, start - 0.5e-9)
+        source = charge(time, table["v(charge_p)"], start, stop, rise - 10e-9) * CHARGE_SCALE
+        sink = -charge(time, table["v(charge_n)"], start, stop, rise - 10e-9) * CHARGE_SCALE
         charges.append((fall - rise, source, sink))
     gains = []
     for k, width in enumerate(PULSE_WIDTHS):

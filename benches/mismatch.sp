@@ -7,20 +7,32 @@ vtrim0 trim0 0 0
 vtrim1 trim1 0 0
 vtrim2 trim2 0 0
 
-* up pulses of 0.25, 0.35, 0.95, 1.05, 2.95 and 3.05 ns between their half-swing points, 20 ns apart
+* up pulses 100 ns apart as in lock: one of 0.3 ns to settle the rails, then 0.25, 0.35, 0.95,
+* 1.05, 2.95 and 3.05 ns between their half-swing points
 vup up 0 dc 0 pwl(0 0
-+ 2n 0 2.05n 1.8 2.25n 1.8 2.3n 0
-+ 22n 0 22.05n 1.8 22.35n 1.8 22.4n 0
-+ 42n 0 42.05n 1.8 42.95n 1.8 43n 0
-+ 62n 0 62.05n 1.8 63.05n 1.8 63.1n 0
-+ 82n 0 82.05n 1.8 84.95n 1.8 85n 0
-+ 102n 0 102.05n 1.8 105.05n 1.8 105.1n 0)
++ 2n 0 2.05n 1.8 2.3n 1.8 2.35n 0
++ 102n 0 102.05n 1.8 102.25n 1.8 102.3n 0
++ 202n 0 202.05n 1.8 202.35n 1.8 202.4n 0
++ 302n 0 302.05n 1.8 302.95n 1.8 303n 0
++ 402n 0 402.05n 1.8 403.05n 1.8 403.1n 0
++ 502n 0 502.05n 1.8 504.95n 1.8 505n 0
++ 602n 0 602.05n 1.8 605.05n 1.8 605.1n 0)
 vdn dn 0 dc 0
 
 * outp forced to v and outn to vdd - v; both sense currents flow out of the pump
 vp outp 0 0.9
 eoutn outn_force 0 vdd outp 1
 vn outn outn_force 0
+
+* the charge out of the pump into each output, as the voltage on 1 pF
+fcharge_p 0 charge_p vp 1
+ccharge_p charge_p 0 1p
+rcharge_p charge_p 0 1g
+fcharge_n 0 charge_n vn 1
+ccharge_n charge_n 0 1p
+rcharge_n charge_n 0 1g
+
+.option klu
 
 * 1 in Monte Carlo samples, which judge worst_pct only
 vsample sample 0 {MC_MM_SWITCH}
@@ -68,8 +80,8 @@ if sample < 0.5
     alter vtrim2 dc = $&bit2
     foreach out 0.45 0.9 1.35
       alter vp dc = $out
-      tran 10p 124n
-      wrdata mismatch_pulse_{$code}_{$out}.txt v(up) i(vp) i(vn)
+      tran 1n 702n
+      wrdata mismatch_pulse_{$code}_{$out}.txt v(up) v(charge_p) v(charge_n)
     end
   end
 end

@@ -5,13 +5,13 @@
 * ibias diode and trim legs of 2.5 uA units into the pump bias diode
 xibias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=4
 xleg_base leg_base ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=6
-xsw_base vbp vdd leg_base vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=6
+xsw_base vbp vdd leg_base vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=6
 xleg_trim0 leg_trim0 ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2
-xsw_trim0 vbp trim0 leg_trim0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+xsw_trim0 vbp trim0 leg_trim0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xleg_trim1 leg_trim1 ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=2
-xsw_trim1 vbp trim1 leg_trim1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2
+xsw_trim1 vbp trim1 leg_trim1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2
 xleg_trim2 leg_trim2 ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=4
-xsw_trim2 vbp trim2 leg_trim2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=4
+xsw_trim2 vbp trim2 leg_trim2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4
 
 * pump bias diode, cascoded like the up sources at 2/5 of one source
 xpump_p pump_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 m=16

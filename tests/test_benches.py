@@ -198,11 +198,13 @@ def test_source_currents_refuse_a_reversed_source(tmp_path):
 
 # pulse gain arithmetic
 
-def pump_wave(widths, current, start=2e-9, period=20e-9, step=5e-12, extra=0.0, leak=1e-9):
-    """v(up) pulses with 50 ps edges; the pump current follows v(up), with a triangle of extra
-    times the current over the first 100 ps after the rise, over a constant leak"""
+def pump_wave(widths, current, start=2e-9, period=100e-9, step=25e-12, extra=0.0, leak=1e-9):
+    """v(up) pulses with 50 ps edges and the charge into each output as the bench's integrators
+    give it (volts on 1 pF); the pump current follows v(up), with a triangle of extra times the
+    current over the first 100 ps after the rise, over a constant leak"""
     time, up, source, sink = [], [], [], []
     stop = start + period * len(widths)
+    charge = [0.0, 0.0]
     for n in range(int(round(stop / step)) + 1):
         t = n * step
         k = min(max(int((t - start + 1e-9) // period), 0), len(widths) - 1)
@@ -218,25 +220,31 @@ def pump_wave(widths, current, start=2e-9, period=20e-9, step=5e-12, extra=0.0, 
         v = min(max(v, 0.0), 1.8)
         bump = extra * max(0.0, 1 - abs(t - rise - 50e-12) / 50e-12)
         i = current * v / 1.8 * (1 + bump)
+        if time:
+            charge[0] += (leak + i + source_current) / 2 * step
+            charge[1] += (-leak - i + sink_current) / 2 * step
+        source_current, sink_current = leak + i, -leak - i
         time.append(t)
         up.append(v)
-        source.append(leak + i)
-        sink.append(-leak - i)
+        source.append(charge[0] / 1e-12)
+        sink.append(charge[1] / 1e-12)
     return time, up, source, sink
 
 
-WIDTHS = (0.25e-9, 0.35e-9, 0.95e-9, 1.05e-9, 2.95e-9, 3.05e-9)
+WIDTHS = (0.3e-9, 0.25e-9, 0.35e-9, 0.95e-9, 1.05e-9, 2.95e-9, 3.05e-9)
+COLUMNS = ("time", "v(up)", "v(charge_p)", "v(charge_n)")
 
 
-def pulse_file(path, **options):
-    time, up, source, sink = pump_wave(WIDTHS, **options)
-    write_table(path, ("time", "v(up)", "i(vp)", "i(vn)"), list(zip(time, up, source, sink)))
+def pulse_file(path, widths=WIDTHS, **options):
+    time, up, source, sink = pump_wave(widths, **options)
+    write_table(path, COLUMNS, list(zip(time, up, source, sink)))
 
 
-def test_charge_of_a_rectangle_less_its_base():
-    time = [0.0, 1e-9, 1e-9, 2e-9, 2e-9, 5e-9]
-    current = [1e-6, 1e-6, 11e-6, 11e-6, 1e-6, 1e-6]
-    assert mismatch.charge(time, current, 0.5e-9, 5e-9, 0.0) == pytest.approx(10e-15, rel=1e-9)
+def test_charge_of_a_ramp_less_its_drift():
+    # 1 pA of drift and 10 fC from 2 to 3 ns
+    time = [0.0, 2e-9, 3e-9, 10e-9]
+    integral = [0.0, 2e-21, 10e-15 + 3e-21, 10e-15 + 10e-21]
+    assert mismatch.charge(time, integral, 1e-9, 9e-9, 0.0) == pytest.approx(10e-15, rel=1e-9)
 
 
 def test_pulse_gain_of_an_ideal_pump_is_one(tmp_path):
@@ -262,15 +270,13 @@ def test_pulse_gain_of_a_pump_twice_its_dc_current_is_two(tmp_path):
 
 
 def test_pulse_gain_refuses_a_wrong_pulse_count(tmp_path):
-    time, up, source, sink = pump_wave(WIDTHS[:5], current=80e-6)
-    write_table(tmp_path / "pulse.txt", ("time", "v(up)", "i(vp)", "i(vn)"), list(zip(time, up, source, sink)))
-    with pytest.raises(BenchError, match="5 up pulses"):
+    pulse_file(tmp_path / "pulse.txt", widths=WIDTHS[:6], current=80e-6)
+    with pytest.raises(BenchError, match="6 up pulses"):
         mismatch.pulse_gains(tmp_path / "pulse.txt", 80e-6, 80e-6)
 
 
 def test_pulse_gain_refuses_widths_that_do_not_straddle(tmp_path):
-    time, up, source, sink = pump_wave((0.35e-9, 0.45e-9) + WIDTHS[2:], current=80e-6)
-    write_table(tmp_path / "pulse.txt", ("time", "v(up)", "i(vp)", "i(vn)"), list(zip(time, up, source, sink)))
+    pulse_file(tmp_path / "pulse.txt", widths=(0.3e-9, 0.35e-9, 0.45e-9) + WIDTHS[3:], current=80e-6)
     with pytest.raises(BenchError, match="do not straddle 0.3 ns"):
         mismatch.pulse_gains(tmp_path / "pulse.txt", 80e-6, 80e-6)
 
