@@ -44,12 +44,32 @@ def dump_voltage(folder, process, temp, code, offset):
     return columns["v(xdut.xcore.dump)"][0]
 
 
+RAILS = ("vbp", "vcp", "vcpoff", "vbn", "vcn", "vcnoff", "xcore.s_p_up", "xcore.s_p_dn")
+
+
+def rails(folder, process, temp, code):
+    """bias rails and source nodes of the idle pump, outputs at 0.9 V"""
+    run_folder = Path(folder) / f"rails_{process}_{temp}_{code}"
+    names = [f"v(xdut.{node})" for node in RAILS]
+    bench = deck(process, temp, code, 0.0).replace("clamp.txt v(xdut.xcore.dump)", "rails.txt " + " ".join(names))
+    spice.run(bench, run_folder)
+    columns = spice.table(run_folder / "rails.txt", names)
+    return [columns[name][0] for name in names]
+
+
 def main():
-    parser = argparse.ArgumentParser(description="idle dump node voltage with the sinks strong or weak")
+    parser = argparse.ArgumentParser(description="idle dump node voltage with the sinks strong or weak, and the bias rails")
     parser.add_argument("--folder", default="build/clamp_range")
     parser.add_argument("--code", type=int, default=7)
+    parser.add_argument("--rails", action="store_true", help="print the bias rails and source nodes instead")
     args = parser.parse_args()
     try:
+        if args.rails:
+            print("corner    " + " ".join(f"{node.split('.')[-1]:>7}" for node in RAILS))
+            for process, temp in CORNERS:
+                values = rails(args.folder, process, temp, args.code)
+                print(f"{process} {temp:>4} C " + " ".join(f"{value:7.3f}" for value in values))
+            return 0
         print("corner    " + " ".join(f"{offset * 100:+5.0f} %" for offset in OFFSETS))
         for process, temp in CORNERS:
             values = [dump_voltage(args.folder, process, temp, args.code, offset) for offset in OFFSETS]

@@ -14,25 +14,39 @@ proc wider {a b} {
     expr {[dict get [rows::device $b] w] > [dict get [rows::device $a] w] ? $b : $a}
 }
 
-# one row common-centroid pair in ABBA order with a dummy unit at each end
+# one row common-centroid pair in ABBA order with a dummy unit at each end; a member
+# drawn with fewer fingers than its partner keeps its first places and the rest hold dummies
 proc pair_row {a b nf region {flip 0}} {
-    set units [expr {[dict get [rows::device $a] m] / $nf}]
-    if {[dict get [rows::device $b] m] / $nf != $units} {
-        error "cp_core: $a and $b differ in size and cannot share one array"
-    }
+    set left [dict create $a [expr {[dict get [rows::device $a] m] / $nf}] $b [expr {[dict get [rows::device $b] m] / $nf}]]
+    set units [expr {max([dict get $left $a], [dict get $left $b])}]
     set sequence [join [rows::pattern [dict create $a $units $b $units] 1 [expr {2 * $units}]]]
     set dummy [wider $a $b]
     set items [list [list dummy $dummy 1 region $region]]
     foreach name $sequence {
-        lappend items [list unit $name $nf region $region flip $flip]
+        if {[dict get $left $name] > 0} {
+            lappend items [list unit $name $nf region $region flip $flip]
+            dict incr left $name -1
+        } else {
+            lappend items [list dummy $dummy $nf region $region]
+        }
     }
     lappend items [list dummy $dummy 1 region $region]
+}
+
+# fingers per unit of a pair: the first of the preferred counts that divides both
+proc pair_fingers {a b preferred} {
+    foreach nf $preferred {
+        if {[dict get [rows::device $a] m] % $nf == 0 && [dict get [rows::device $b] m] % $nf == 0} {
+            return $nf
+        }
+    }
+    return 1
 }
 
 # the dummy rows above and below such a pair
 proc dummy_row {a b nf region} {
     set dummy [wider $a $b]
-    set units [expr {([dict get [rows::device $a] m] + [dict get [rows::device $b] m]) / $nf}]
+    set units [expr {2 * max([dict get [rows::device $a] m], [dict get [rows::device $b] m]) / $nf}]
     set items [list [list dummy $dummy 1 region $region]]
     for {set index 0} {$index < $units} {incr index} {
         lappend items [list dummy $dummy $nf region $region]
@@ -105,7 +119,7 @@ proc take {name count} {
 # down sinks, their output cascodes facing the channel above the array
 set sink_nf [fingers xsrc_p_dn {2 1}]
 set sinks [rows::array {xsrc_p_dn xsrc_n_dn} $sink_nf 2 [dict create region "source arrays" edge 1]]
-set dn_nf [fingers xcas_p_dn_out {5 2 1}]
+set dn_nf [pair_fingers xcas_p_dn_out xcas_n_dn_out {5 2 1}]
 set dn_pair [pair_row xcas_p_dn_out xcas_n_dn_out $dn_nf "output-cascode arrays" 1]
 set dn_dummies [dummy_row xcas_p_dn_out xcas_n_dn_out $dn_nf "output-cascode arrays"]
 set dn_dumps [concat [split_units xcas_p_dn_dump [fingers xcas_p_dn_dump {5 2 1}] region "dump cascodes" flip 1] \
@@ -115,7 +129,7 @@ set dn_dumps [concat [split_units xcas_p_dn_dump [fingers xcas_p_dn_dump {5 2 1}
 set source_nf [fingers xsrc_p_up {2 1}]
 set source_rows [expr {[dict get [rows::device xsrc_p_up] m] / $source_nf % 2 ? 2 : 4}]
 set sources [rows::array {xsrc_p_up xsrc_n_up} $source_nf $source_rows [dict create region "source arrays" edge 1]]
-set up_nf [fingers xcas_p_up_out {5 2 1}]
+set up_nf [pair_fingers xcas_p_up_out xcas_n_up_out {5 2 1}]
 set up_pair [pair_row xcas_p_up_out xcas_n_up_out $up_nf "output-cascode arrays" 1]
 set up_dummies [dummy_row xcas_p_up_out xcas_n_up_out $up_nf "output-cascode arrays"]
 set up_dumps [concat [split_units xcas_p_up_dump [fingers xcas_p_up_dump {5 2 1}] region "dump cascodes" flip 1] \

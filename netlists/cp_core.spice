@@ -3,40 +3,40 @@
 .subckt cp_core vdd vss up dn outp outn vbp vcp vcpoff vbn vcn vcnoff
 
 * up: output steering (up_out) rises early and falls late, dump steering (up_dump) the reverse
-xup_inv1n up_b up vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2
-xup_inv1p up_b up vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4
-xup_inv2n up_d up_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 m=2
-xup_inv2p up_d up_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 m=4
+xup_inv1n up_b up vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4
+xup_inv1p up_b up vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=8
+xup_inv2n up_d up_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 m=4
+xup_inv2p up_d up_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 m=8
 xup_nor1 up_out_b up vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
 xup_nor2 up_out_b up_d vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
-xup_nor3 up_out_b up up_nor vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4
-xup_nor4 up_nor up_d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4
-xup_outn up_out up_out_b vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=2
-xup_outp up_out up_out_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 m=4
-xup_nand1 up_dump up up_nand vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2
-xup_nand2 up_nand up_d vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2
+xup_nor3 up_out_b up up_nor vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=8
+xup_nor4 up_nor up_d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=8
+xup_outn up_out up_out_b vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=4
+xup_outp up_out up_out_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 m=8
+xup_nand1 up_dump up up_nand vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4
+xup_nand2 up_nand up_d vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4
 xup_nand3 up_dump up vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=2
 xup_nand4 up_dump up_d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=2
-xup_dumpn up_dump_b up_dump vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=2
-xup_dumpp up_dump_b up_dump vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 m=4
+xup_dumpn up_dump_b up_dump vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=4
+xup_dumpp up_dump_b up_dump vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 m=8
 
 * dn: the same
-xdn_inv1n dn_b dn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2
-xdn_inv1p dn_b dn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4
-xdn_inv2n dn_d dn_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 m=2
-xdn_inv2p dn_d dn_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 m=4
+xdn_inv1n dn_b dn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4
+xdn_inv1p dn_b dn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=8
+xdn_inv2n dn_d dn_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 m=4
+xdn_inv2p dn_d dn_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 m=8
 xdn_nor1 dn_out_b dn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
 xdn_nor2 dn_out_b dn_d vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
-xdn_nor3 dn_out_b dn dn_nor vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4
-xdn_nor4 dn_nor dn_d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=4
-xdn_outn dn_out dn_out_b vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=2
-xdn_outp dn_out dn_out_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 m=4
-xdn_nand1 dn_dump dn dn_nand vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2
-xdn_nand2 dn_nand dn_d vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2
+xdn_nor3 dn_out_b dn dn_nor vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=8
+xdn_nor4 dn_nor dn_d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=8
+xdn_outn dn_out dn_out_b vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=4
+xdn_outp dn_out dn_out_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 m=8
+xdn_nand1 dn_dump dn dn_nand vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4
+xdn_nand2 dn_nand dn_d vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4
 xdn_nand3 dn_dump dn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=2
 xdn_nand4 dn_dump dn_d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=2
-xdn_dumpn dn_dump_b dn_dump vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=2
-xdn_dumpp dn_dump_b dn_dump vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 m=4
+xdn_dumpn dn_dump_b dn_dump vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=4
+xdn_dumpp dn_dump_b dn_dump vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 m=8
 
 * sources: the outp half is steered by up (source) and dn (sink), the outn half the other way
 xsrc_p_up s_p_up vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 m=40
@@ -45,20 +45,20 @@ xsrc_p_dn s_p_dn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 m=20
 xsrc_n_dn s_n_dn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 m=20
 
 * steering cascodes
-xcas_p_up_out outp g_p_up_out s_p_up vdd sky130_fd_pr__pfet_01v8 w=6 l=0.25 m=10
-xcas_p_up_dump dump g_p_up_dump s_p_up vdd sky130_fd_pr__pfet_01v8 w=6 l=0.25 m=10
-xcas_n_up_out outn g_n_up_out s_n_up vdd sky130_fd_pr__pfet_01v8 w=6 l=0.25 m=10
-xcas_n_up_dump dump g_n_up_dump s_n_up vdd sky130_fd_pr__pfet_01v8 w=6 l=0.25 m=10
-xcas_p_dn_out outp g_p_dn_out s_p_dn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 m=10
-xcas_p_dn_dump dump g_p_dn_dump s_p_dn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 m=10
-xcas_n_dn_out outn g_n_dn_out s_n_dn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 m=10
-xcas_n_dn_dump dump g_n_dn_dump s_n_dn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 m=10
+xcas_p_up_out outp g_p_up_out s_p_up vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=10
+xcas_p_up_dump dump g_p_up_dump s_p_up vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=10
+xcas_n_up_out outn g_n_up_out s_n_up vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=10
+xcas_n_up_dump dump g_n_up_dump s_n_up vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 m=10
+xcas_p_dn_out outp g_p_dn_out s_p_dn vss sky130_fd_pr__nfet_01v8 w=2 l=0.2 m=10
+xcas_p_dn_dump dump g_p_dn_dump s_p_dn vss sky130_fd_pr__nfet_01v8 w=2 l=0.2 m=10
+xcas_n_dn_out outn g_n_dn_out s_n_dn vss sky130_fd_pr__nfet_01v8 w=2 l=0.2 m=10
+xcas_n_dn_dump dump g_n_dn_dump s_n_dn vss sky130_fd_pr__nfet_01v8 w=2 l=0.2 m=10
 
 * feedthrough dummies: half a cascode on each output, gate driven the opposite way
-xft_p_up outp g_p_up_dump outp vdd sky130_fd_pr__pfet_01v8 w=3 l=0.25 m=10
-xft_n_up outn g_n_up_dump outn vdd sky130_fd_pr__pfet_01v8 w=3 l=0.25 m=10
-xft_p_dn outp g_p_dn_dump outp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=10
-xft_n_dn outn g_n_dn_dump outn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=10
+xft_p_up outp g_p_up_dump outp vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 m=10
+xft_n_up outn g_n_up_dump outn vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 m=10
+xft_p_dn outp g_p_dn_dump outp vss sky130_fd_pr__nfet_01v8 w=1 l=0.2 m=10
+xft_n_dn outn g_n_dn_dump outn vss sky130_fd_pr__nfet_01v8 w=1 l=0.2 m=10
 
 * pmos cascode drivers, vcp (on) and vcpoff (off); the nfet helps the pull-up where the pfet is weak
 xdrv_p_up_out_n g_p_up_out up_out vcp vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=2
@@ -75,14 +75,14 @@ xdrv_n_up_dump_p g_n_up_dump dn_dump vcpoff vdd sky130_fd_pr__pfet_01v8 w=6 l=0.
 xdrv_n_up_dump_h g_n_up_dump dn_dump_b vcpoff vss sky130_fd_pr__nfet_01v8 w=6 l=0.15
 
 * nmos cascode drivers, vcn (on) and vcnoff (off)
-xdrv_p_dn_out_h g_p_dn_out dn_out vcn vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=4
-xdrv_p_dn_out_l g_p_dn_out dn_out_b vcnoff vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=2
-xdrv_p_dn_dump_h g_p_dn_dump dn_dump vcn vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=4
-xdrv_p_dn_dump_l g_p_dn_dump dn_dump_b vcnoff vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=2
-xdrv_n_dn_out_h g_n_dn_out up_out vcn vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=4
-xdrv_n_dn_out_l g_n_dn_out up_out_b vcnoff vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=2
-xdrv_n_dn_dump_h g_n_dn_dump up_dump vcn vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=4
-xdrv_n_dn_dump_l g_n_dn_dump up_dump_b vcnoff vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=2
+xdrv_p_dn_out_h g_p_dn_out dn_out vcn vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=16
+xdrv_p_dn_out_l g_p_dn_out dn_out_b vcnoff vss sky130_fd_pr__nfet_01v8 w=6 l=0.15
+xdrv_p_dn_dump_h g_p_dn_dump dn_dump vcn vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=16
+xdrv_p_dn_dump_l g_p_dn_dump dn_dump_b vcnoff vss sky130_fd_pr__nfet_01v8 w=6 l=0.15
+xdrv_n_dn_out_h g_n_dn_out up_out vcn vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=16
+xdrv_n_dn_out_l g_n_dn_out up_out_b vcnoff vss sky130_fd_pr__nfet_01v8 w=6 l=0.15
+xdrv_n_dn_dump_h g_n_dn_dump up_dump vcn vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=16
+xdrv_n_dn_dump_l g_n_dn_dump up_dump_b vcnoff vss sky130_fd_pr__nfet_01v8 w=6 l=0.15
 
 * reservoirs for the driver rails
 xres_vcp vdd vcp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 m=3
