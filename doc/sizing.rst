@@ -188,7 +188,7 @@ The up source is checked at its worst corner, ss at 125 C, code 7 (Ip = 81.25 uA
      - 0.148 V
      - drain voltage at which the reverse current is 5 % of the forward one
 
-The calculation is held against the simulator by tests/test_sizing_ngspice.py (`python3 -m pytest -rA tests/test_sizing_ngspice.py`). It takes the operating point of the whole pump at ss, 125 C and code 7 with up held high and both outputs at 0.9 V, then sweeps the drain of the 40 fingers of xsrc_p_up alone with the gate at that point's vbp. The sweep gives an edge of 0.138 V and BSIM4 reports a vdsat of 0.132 V. The hand figure lies 7 % above the first and 12 % above the second, and the test holds it within 20 % of both. The source carries 82.4 uA at an operating drain-source voltage of 0.307 V, above its edge.
+The calculation is held against the simulator by tests/test_sizing_ngspice.py (`python3 -m pytest -rA tests/test_sizing_ngspice.py`). It takes the operating point of the whole pump at ss, 125 C and code 7 with up held high and both outputs at 0.9 V, then sweeps the drain of the 40 fingers of xsrc_p_up alone with the gate at that point's vbp. The sweep gives an edge of 0.138 V and BSIM4 reports a vdsat of 0.132 V. The hand figure lies 7 % above the first and 12 % above the second, and the test holds it within 20 % of both. The source carries 82.1 uA at an operating drain-source voltage of 0.216 V, 78 mV above its edge.
 
 Matching
 --------
