@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings DR-1 to DR-11 come from the review of an earlier form of the design, listed in the design guide's review of the plan. The cases SR-1 to SR-5 come from a second review of the plan made by reading it and the specification. Each row names the test or run that covers it. Where the part that would cover it is not built yet, the row names that part, and its item stands on signoff/pending with the rule in its reason.
+The findings DR-1 to DR-11 come from the review of an earlier form of the design, listed in Design review of the plan. The cases SR-1 to SR-5 come from a second review of the plan made by reading it and the specification. Each row names the test or run that covers it. Where the part that would cover it is not built yet, the row names that part, and its item stands on signoff/pending with the rule in its reason.
 
 Findings of the first review
 ----------------------------
@@ -29,7 +29,7 @@ Findings of the first review
      - serious
      - With rail-side switches, the source node of a wide PMOS source sags in the off time and recharges at each pulse, so the pump delivers 2 to 3 times Ip per unit of pulse width near lock. Crossover moves to 1.2 to 1.4 MHz and the margin falls to 25 to 32 degrees.
      - Always-on sources steered by their own cascodes, no series switch. Pulse gain at 0.3, 1 and 3 ns, codes 0 and 7 and three output voltages, held within 5 % of 1 and used by the prediction.
-     - Not built yet: mismatch bench pulse_gain (chargepump:spec:updown_mismatch).
+     - benches/mismatch.sp prints pulse_gain at every corner. On the extracted block (`signoff run signoff/chargepump.toml`) it lies within 0.93 to 1.09 at 1 ns and 0.98 to 1.09 at 3 ns, but 0.77 to 1.38 at 0.3 ns, outside the 5 %. doc/sizing.rst, section Pulse gain, gives the cause. The prediction that uses it is not built yet.
    * - DR-4
      - serious
      - Reading the step-response peak from 100 ns cycle averages costs up to 6.6 % of wn by rounding and 13 % by a one-cycle slip, and overshoot barely moves between zeta = 0.81 and 0.99.
@@ -39,7 +39,7 @@ Findings of the first review
      - serious
      - Ip(1) 0.45 LSB high passes the trim row, yet at 1.19 times Kvco both codes miss by 10.8 %. A 0.05 grid over Kvco reads 10.0 % at 1.20 and passes.
      - Exact worst cases between adjacent codes and at the ends. First trim step designed to 0.3 LSB, Ip(0) at most 39 uA.
-     - Not built yet: calibration routine and its test with that Ip table (chargepump:spec:calibration).
+     - benches/trim.sp: first step within 0.003 LSB and Ip(0) 37.2 to 38.3 uA at the five corners after extraction. tests/test_benches.py holds the 0.45 LSB table of this finding. The calibration routine and its test are not built yet (chargepump:spec:calibration).
    * - DR-6
      - serious
      - At 0.6 times Kvco and code 7, a lock point at Vd = +0.9 V puts the N+1 state at 1.067 V and the step overshoots to 1.20 V, past the pump's headroom.
@@ -59,17 +59,17 @@ Findings of the first review
      - moderate
      - Monte Carlo at 30 samples and the fault entries overran the CI budget.
      - Every bench timed on the extracted netlist on two cores before it joins CI. Budget rebuilt with eight faults and 5 min of margin.
-     - Not built yet: no bench exists. CI times go into doc/ci.rst with the first bench.
+     - doc/ci.rst gives the time of every bench on the extracted netlist on two cores. The mismatch bench takes several times its 20 s line, see doc/ci.rst.
    * - DR-10
      - moderate
      - The MiM array with its dummy ring and the PMOS sources need more area than budgeted.
      - Area budget rebuilt to about 46,500 um2, stretch row at 50,000.
-     - Not built yet: area row (no layout).
+     - Area row on every run: 44,707 um2 for the pump and bias alone (stretch limit 50,000). The region areas of doc/sizing.rst lie above their budgets.
    * - DR-11
      - serious
      - A buffer-held dump node needs a rail-to-rail input that 1.8 V does not allow. A series switch with a cascode per branch leaves a floating node that gives a pulse gain of 0.55 to 1.34 and 4.3 to 9.4 mV of ripple.
      - Cascodes steer with their gates driven between the cascode bias and the rail. Dump clamp supplies 10 uA above 0.45 V at ss, -40 C.
-     - Not built yet: pump cells and the mismatch and ripple benches.
+     - Steering form drawn. checks/steering/compare.py compares it with the series-switch form (doc/sizing.rst, section Steering against a series switch). checks/clamp_range.py shows the dump node with the sinks 3 % and 6 % strong. Ripple at Vd = +-0.9 V is not built yet (chargepump:spec:ripple).
 
 Cases of the second review
 --------------------------

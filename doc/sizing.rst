@@ -221,4 +221,241 @@ Each output carries two feedthrough dummies, half an output cascode each, with s
 Bias rails
 ----------
 
-vcp comes from a triode pfet under a replica of the PMOS cascode at the cascode's current density (xvcp_tri, xvcp_rep). The replica holds the cascode's gate-source voltage, and the triode device adds a drop that sets the drain-source voltage of the up sources to 0.13 to 0.20 V at code 7 over the five corners, where the edge is 0.11 to 0.14 V. vcn is made the same way for the NMOS cascodes. The off rails are an NMOS diode above vcp and below vcn, about 0.5 to 0.7 V past the on rails. Every cascode transition moves the charge of one cascode gate from the off rail to the on rail, so the level-shift branches carry 10 uA, and each rail has a MOS reservoir in cp_core.
+vcp comes from a triode pfet under a replica of the PMOS cascode at the cascode's current density (xvcp_tri, xvcp_rep). The replica holds the cascode's gate-source voltage, and the triode device adds a drop that sets the drain-source voltage of the up sources to 0.14 to 0.22 V at code 7, idle with the outputs at 0.9 V, over the five corners and ss -40 C and ff 125 C, where the edge is 0.11 to 0.14 V. The sinks sit at 0.13 to 0.22 V against an edge of 0.10 to 0.14 V. vcn is made the same way for the NMOS cascodes. The off rails are an NMOS diode above vcp and below vcn, 0.50 to 0.71 V past the on rails. Every cascode transition moves the charge of one cascode gate from the off rail to the on rail, so the level-shift branches carry 20 uA, and each rail has a MOS reservoir in cp_core. The replica branches carry 7.5 uA, the difference of the 27.5 uA sink and the level-shift current. The rails below were printed by `python3 checks/clamp_range.py --rails` (volts, code 7, pump idle, outputs at 0.9 V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vbp
+     - vcp
+     - vcpoff
+     - vbn
+     - vcn
+     - vcnoff
+     - s_p_up
+     - s_p_dn
+   * - tt, 27 C
+     - 0.683
+     - 0.437
+     - 1.059
+     - 0.634
+     - 0.942
+     - 0.346
+     - 1.623
+     - 0.168
+   * - ss, 125 C
+     - 0.823
+     - 0.512
+     - 1.088
+     - 0.595
+     - 0.972
+     - 0.423
+     - 1.582
+     - 0.213
+   * - ff, -40 C
+     - 0.593
+     - 0.407
+     - 1.062
+     - 0.660
+     - 0.923
+     - 0.297
+     - 1.661
+     - 0.136
+   * - sf, 125 C
+     - 0.794
+     - 0.478
+     - 1.004
+     - 0.552
+     - 0.898
+     - 0.398
+     - 1.582
+     - 0.212
+   * - fs, -40 C
+     - 0.621
+     - 0.443
+     - 1.150
+     - 0.703
+     - 0.994
+     - 0.319
+     - 1.663
+     - 0.138
+   * - ss, -40 C
+     - 0.571
+     - 0.350
+     - 1.025
+     - 0.691
+     - 0.968
+     - 0.308
+     - 1.643
+     - 0.132
+   * - ff, 125 C
+     - 0.845
+     - 0.575
+     - 1.132
+     - 0.563
+     - 0.921
+     - 0.407
+     - 1.601
+     - 0.220
+
+Dump clamp
+----------
+
+The dump node carries only the difference of the up and down currents. xclamp_p (a pfet diode from vdd) supplies it when the sinks are strong and xclamp_n (an nfet diode to vss) sinks it when the sources are, and the node must stay between 0.45 and 1.35 V so that every dump cascode stays in saturation. The table gives the idle dump voltage at code 7 with a share of Ip drawn from each sink node (sinks strong, positive) or fed into it (sinks weak), printed by `python3 checks/clamp_range.py`. At +6 % the clamp's pfet supplies 9.75 uA, and the node stays at 0.545 V or above at ss and -40 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - -6 %
+     - -3 %
+     - 0
+     - +3 %
+     - +6 %
+   * - tt, 27 C
+     - 0.736
+     - 0.710
+     - 0.683
+     - 0.655
+     - 0.626
+   * - ss, 125 C
+     - 0.768
+     - 0.749
+     - 0.728
+     - 0.708
+     - 0.687
+   * - ff, -40 C
+     - 0.729
+     - 0.696
+     - 0.654
+     - 0.608
+     - 0.569
+   * - sf, 125 C
+     - 0.726
+     - 0.707
+     - 0.688
+     - 0.669
+     - 0.650
+   * - fs, -40 C
+     - 0.775
+     - 0.740
+     - 0.693
+     - 0.642
+     - 0.600
+   * - ss, -40 C
+     - 0.762
+     - 0.723
+     - 0.661
+     - 0.591
+     - 0.545
+   * - ff, 125 C
+     - 0.755
+     - 0.739
+     - 0.722
+     - 0.705
+     - 0.687
+
+Results after extraction
+------------------------
+
+`signoff run signoff/chargepump.toml` judged the extracted block at the five corners and over 30 Monte Carlo samples at tt (the run of the change that dropped these rows from signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - sf_hot
+     - fs_cold
+   * - mismatch.worst_pct (limit 3 %)
+     - 1.03
+     - 1.00
+     - 1.46
+     - 1.20
+     - 1.30
+   * - mismatch.dump_v (V)
+     - 0.683
+     - 0.728
+     - 0.654
+     - 0.688
+     - 0.693
+   * - trim.step_error_lsb (limit 0.5)
+     - 0.0022
+     - 0.0016
+     - 0.0031
+     - 0.0022
+     - 0.0035
+   * - trim.first_step_error_lsb (design 0.3)
+     - 0.0022
+     - 0.0016
+     - 0.0028
+     - 0.0022
+     - 0.0030
+   * - trim.ip0_ua (design 39 at most)
+     - 37.75
+     - 38.04
+     - 37.37
+     - 38.27
+     - 37.22
+   * - trim.ip7_ua
+     - 81.47
+     - 82.23
+     - 80.60
+     - 82.57
+     - 80.31
+
+The worst mismatch lies at code 7 with an output at 1.4 V at every corner. trim.monotonic is 1 at every corner. Over the 30 samples the mismatch row reads a mean plus 3 sigma of 3.93 % against 6 %.
+
+Pulse gain
+----------
+
+The mismatch bench gives the pulse gain from up pulses 100 ns apart, as in lock, after one pulse that settles the rails. Each output's charge is integrated by the simulator onto 1 pF, and the gain is (Q(T + 50 ps) - Q(T - 50 ps)) / (100 ps x I_dc), with I_dc the DC current of the same source at the same code and output voltage. On the extracted block in the run above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Width
+     - Up source into outp
+     - Down sink out of outn
+   * - 0.3 ns
+     - 0.767 to 0.961
+     - 1.019 to 1.377
+   * - 1 ns
+     - 0.927 to 0.990
+     - 0.995 to 1.086
+   * - 3 ns
+     - 0.979 to 1.086
+     - 0.978 to 1.031
+
+The 5 % of the plan is met at no corner for 0.3 ns and at some corners only for 1 and 3 ns. The cause is the source node (s_p_up and the others). While the two cascodes of a source hand the current over, that node moves, by the split of the current between them, by the cascode's drain-induced barrier lowering when its drain moves from the dump node to the output, and, on the sinks, by the slow last tens of mV of the NMOS cascode gate, whose nfet pull-up has little overdrive at vcn. The node then settles through the conducting cascode with a time constant of its capacitance over the cascode's gm, 0.1 to 0.4 ns for the 0.2 to 0.3 pF that the extracted sources, cascodes and wiring give it, and the charge of that settling is still arriving at 0.25 to 0.35 ns. The deviation falls with the node capacitance, so smaller sources would help, but the sources are sized by matching and headroom. A separate study, whose scripts are not committed, ran more than 40 size sets of drivers, logic, cascodes, rails and reservoirs on the schematic with junction areas added. The sizes drawn here are the best of them that keeps the 2 um sources, and on that schematic they moved the 1 ns figures from 0.87 to 1.03 to 0.94 to 1.07. A set with 0.5 um sources came to 0.92 to 1.18 at 0.3 ns. Its sources have an eighth of the area, and the estimate of the Matching section then gives a Monte Carlo figure of about 8 %, over the row's 6 %, so it was not drawn. That set was not simulated in Monte Carlo.
+
+Steering against a series switch
+--------------------------------
+
+Before the layout was drawn, the steering form was compared at schematic level with a series-switch form, checks/steering/cp_core_series.spice. That form keeps the sources, the logic, the cascode sizes and the dump clamp of cp_core. Each source feeds two branches, each a switch (pfet W = 6 um x 2 for the up sources, nfet W = 3 um for the sinks, sized for about 35 mV of drop at code 7, ss and 125 C) followed by a cascode whose gate is held at vcp or vcn. While a switch is off, the node between it and its cascode floats.
+
+`python3 checks/steering/compare.py` runs both forms at tt, 27 C and ss, 125 C, codes 0 and 7, with cp_bias and a top cell like netlists/chargepump.spice. The pulse gain is that of the mismatch bench, each measured pulse following a pulse of the same width 100 ns earlier, with outp at 0.45, 0.9 and 1.35 V and outn at 1.8 V less that. The step of Vd is taken with 1.58 pF across the outputs and each output held at 0.9 V through 100 MOhm to an ideal source, a stand-in for the CMFB, which is not built yet. Up pulses of 1 ns follow every 100 ns, and the table gives the second. The peak-to-peak value covers the pulse event from 1 ns before it to 20 ns after, spikes included, and the step is Vd 20 ns after the pulse less Vd before it. These runs are on the schematic without junction areas, so they read the pulse gain closer to 1 than the extracted block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Form
+     - Pulse gain, 0.3 ns
+     - 1 ns
+     - 3 ns
+     - Vd peak-to-peak, step, ideal step (mV), tt code 7
+   * - steering
+     - 0.896 to 1.028
+     - 0.979 to 1.015
+     - 0.977 to 0.995
+     - 52.92, 51.64, 51.56
+   * - series switch
+     - 0.576 to 1.005
+     - 0.856 to 1.009
+     - 0.973 to 0.993
+     - 52.20, 50.82, 50.99
+
+The steering form is better and is the one drawn, which is the form of Piloop architecture, section Block. The series form's floating node is refilled at every pulse, so its short pulses deliver 0.58 to 0.75 of their width's charge, and part of the rest arrives tens of ns later. The peak-to-peak value of Vd exceeds the step by 0.5 to 1.4 mV in the steering form and by 1.1 to 1.6 mV in the series form (both corners, both codes), and the series form's step is still growing 20 ns after the pulse.
