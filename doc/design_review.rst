@@ -59,7 +59,7 @@ Findings of the first review
      - moderate
      - Monte Carlo at 30 samples and the fault entries overran the CI budget.
      - Every bench timed on the extracted netlist on two cores before it joins CI. Budget rebuilt with eight faults and 5 min of margin.
-     - doc/ci.rst gives the time of every bench on the extracted netlist on two cores. The mismatch bench takes several times its 20 s line, see doc/ci.rst.
+     - doc/ci.rst gives the time of every bench on the extracted netlist on two cores. The mismatch bench takes 72 to 81 s a corner against its 20 s line and the trim bench 34 to 44 s against 15 s, both over.
    * - DR-10
      - moderate
      - The MiM array with its dummy ring and the PMOS sources need more area than budgeted.

@@ -359,7 +359,7 @@ The dump node carries only the difference of the up and down currents. xclamp_p 
 Results after extraction
 ------------------------
 
-`signoff run signoff/chargepump.toml` judged the extracted block at the five corners and over 30 Monte Carlo samples at tt (the run of the change that dropped these rows from signoff/pending).
+`signoff run signoff/chargepump.toml` judged the extracted block at the five corners and over 30 Monte Carlo samples at tt (the run at commit f4044c5, which dropped these rows from signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -459,3 +459,31 @@ Before the layout was drawn, the steering form was compared at schematic level w
      - 52.20, 50.82, 50.99
 
 The steering form is better and is the one drawn, which is the form of Piloop architecture, section Block. The series form's floating node is refilled at every pulse, so its short pulses deliver 0.58 to 0.75 of their width's charge, and part of the rest arrives tens of ns later. The peak-to-peak value of Vd exceeds the step by 0.5 to 1.4 mV in the steering form and by 1.1 to 1.6 mV in the series form (both corners, both codes), and the series form's step is still growing 20 ns after the pulse.
+
+Layout and area
+---------------
+
+layout/cp_core.tcl and layout/cp_bias.tcl draw the two cells in Magic Tcl, and layout/chargepump.tcl places them and labels every port of the Ports table on metal. layout/devices.tcl reads the device sizes from the netlists, so the layout follows them, and layout/rows.tcl paints each transistor's diffusion, poly, contacts and wells itself. Magic's sky130 device generators are not used, which is a departure from the wording of Piloop architecture, section Layout. Nothing is copied from the kit's cell libraries. The devices stand in rows with metal 2 channels between them and metal 3 risers. The source arrays of both halves share one common-centroid array each for the up sources and the down sinks, the output cascodes stand in common-centroid pair rows, and every array has a dummy row above and below and a dummy column at each end. A p+ ring tied to vss encloses the pump core and an n-well ring tied to vdd encloses its PMOS rows.
+
+`make layout` writes build/layout/areas.txt. Each region's area is the sum of the boxes of its rows' devices. The channels, the row ends and the space left in rows are counted apart, and the pump core is the whole of cp_core less the dump clamp. The figures below are from the build of commit 4b5ba9f, whose layout is that of f4044c5. signoff reads the whole block as 44,707 um2 (its own box, which includes the labels), against the 50,000 of the stretch row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Region of Piloop architecture, section Layout
+     - Drawn (um2)
+     - Budget (um2)
+   * - Pump core (cp_core less the clamp)
+     - 22,925: source arrays 6,571, output-cascode arrays 1,194, dump cascodes 686, drivers 703, logic 1,521, reservoirs 1,555, guard rings 428, channels and edges 10,267
+     - 9,500
+   * - Dump clamp
+     - 41
+     - 500
+   * - Bias and trim (cp_bias)
+     - 11,260: devices 3,811, guard rings 307, channels and edges 7,142
+     - 2,000
+   * - Whole block, pump only
+     - 44,632 (areas.txt), 44,707 (signoff)
+     - about 46,500 with CMFB, sense resistors and filter
+
+The pump core is 2.4 times its budget and the bias and trim cell 5.6 times. Half of each is routing channels and row ends: every device has its own pins on metal 2, and the rows keep the widths of their widest members. The budget of Piloop architecture, section Layout, leaves 33,500 um2 for the CMFB, the sense resistors and the filter, so with the pump as drawn the block would come to about 78,000 um2, over the stretch row's 50,000. The area row passes now only because those parts are not built yet. Shrinking the pump means sharing channels between rows, abutting devices with common diffusion, and cp_bias drawn as one interleaved array rather than rows. None of that was tried in this change.

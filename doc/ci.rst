@@ -1,0 +1,45 @@
+CI and bench times
+==================
+
+CI runs `bash .ci/run` from a clean clone. The script installs the apt packages it uses, checks that PDK_ROOT, ngspice, magic, netgen, klayout and signoff are there, runs `make test`, and then `make`, which writes the loop sizing, builds the netlists and layouts from source and runs `signoff run signoff/chargepump.toml` whole. It prints signoff/pending on the way out and fails when signoff fails. Piloop architecture, section Sign-off and CI, gives CI 60 minutes on a 2-core machine, and DR-9 of the design review asks for every bench to be timed on the extracted netlist on two cores before it joins CI.
+
+Bench runs on two cores
+-----------------------
+
+Each run below is one ngspice run of the deck that signoff wrote for commit f4044c5 (run.sp and the extracted cells.spice in build/signoff/chargepump/spec/BENCH/RUN), copied to its own folder and run alone with `taskset -c 0,1 ngspice -b run.sp` on an otherwise idle 8-core machine. build/timing/run.sh, which is not committed, made the runs one after the other on 24 December 2026. Each run is one ngspice thread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and run
+     - Time (s)
+     - Line of the plan (s)
+   * - mismatch, tt
+     - 81.1
+     - 20
+   * - mismatch, ss_hot
+     - 71.9
+     - 20
+   * - mismatch, one Monte Carlo sample at tt (DC sweeps only)
+     - 42.6
+     - 20
+   * - trim, tt
+     - 43.5
+     - 15
+   * - trim, ss_hot
+     - 34.1
+     - 15
+
+Every bench is over its line, the mismatch bench by 3.6 to 4 times. A bench that grows past its line is to be shortened before anything else is added (Piloop architecture, section Sign-off and CI), so this is the first item of the next change that adds a bench.
+
+Where the time goes, read from the output files' times in the mismatch run at tt: reading the kit's models and the extracted netlist and the first operating point take 14 s, the nine DC sweeps of 11 points take 32 s, and the six transients of 702 ns take 35 s. A deck with only the operating point took 16.3 s on one core, almost all of it reading. The DC sweeps are slow because ngspice needs about 200 Newton iterations for each point of the extracted block (2,276 for one sweep of 11 points) and falls back to gmin stepping at 20 to 32 points of a run (counted in each run.log). The schematic netlist needs about 49 iterations a point. With the rails and bias held by ideal sources, removing the dump clamp from the schematic, or giving the dump node a nodeset, brought the first operating point from about 300 iterations with gmin stepping to about 80 without, so the dump node, held between the clamp's two diodes and the steered sinks, is one cause. The options reltol = 1e-4, abstol = 1e-10, vntol = 1e-5 and itl4 = 100 each left the sweep on the extracted block between 2,050 and 2,276 iterations and 23.6 to 28.2 s (the scripts of this study were run in build/conv and are not committed). The cause on the extracted block is not found.
+
+Estimated share of the CI budget
+--------------------------------
+
+From the times above, on two cores running two benches at once: five corners of both benches take about (5 x 76 + 5 x 39) / 2 = 290 s against the plan's 20 min for all benches at five corners, and the 30 Monte Carlo samples of the mismatch bench take about 30 x 43 / 2 = 640 s against the plan's 9 min for 30 samples of two DC benches, which they exceed alone. These two lines are estimates from single runs, not measured as a whole.
+
+Whole CI run
+------------
+
+The stop check of this project ran CI on commit f4044c5 and reported it passing in 851 s; that machine's core count was not recorded. A whole `bash .ci/run` from a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1`, is recorded in the closing note of the issue "Pump cells of `chargepump` laid out and signed off in CI", with the commit it ran on.
