@@ -1,4 +1,7 @@
-PYTHON ?= python3
+# the python that runs the tests and the loop checks: PYTHON from the
+# environment, else build/venv once setup has made it, else python3
+VENV = build/venv
+PYTHON ?= $(shell if [ -x $(VENV)/bin/python3 ]; then echo $(VENV)/bin/python3; else echo python3; fi)
 SPEC ?= examples/fsk_transmitter.tcl
 PYTHON_PACKAGES = numpy scipy sympy pytest
 
@@ -16,9 +19,15 @@ tools:
 	@command -v signoff >/dev/null || { echo "make: signoff is missing, the project's sign-off command" >&2; exit 1; }
 	@[ -n "$$PDK_ROOT" ] && [ -d "$$PDK_ROOT/sky130A" ] || { echo "make: PDK_ROOT is not set or holds no sky130A" >&2; exit 1; }
 
+# the packages go into python3 where pip may install them; where the system
+# python refuses (PEP 668), into a virtual environment under build/
 setup: tools
 	@$(PYTHON) -c 'import numpy, scipy, sympy, pytest' 2>/dev/null || \
-		$(PYTHON) -m pip install --no-cache-dir --quiet $(PYTHON_PACKAGES)
+		$(PYTHON) -m pip install --no-cache-dir --quiet $(PYTHON_PACKAGES) 2>/dev/null || \
+		{ echo "make: $(PYTHON) takes no packages, making $(VENV)"; \
+		  $(PYTHON) -m venv --system-site-packages $(VENV) && \
+		  $(VENV)/bin/python3 -m pip install --no-cache-dir --quiet $(PYTHON_PACKAGES); } || \
+		{ echo "make: numpy, scipy, sympy and pytest could not be installed" >&2; exit 1; }
 
 size: setup
 	@mkdir -p build/size
@@ -48,7 +57,7 @@ signoff: setup layout
 	signoff run signoff/chargepump.toml
 
 test: setup
-	bash tests/run
+	PYTHON=$(PYTHON) bash tests/run
 
 clean:
 	rm -rf build

@@ -9,7 +9,7 @@ Two commands do all the set-up on a fresh machine:
     make        # sizes the default design and runs sign-off
     make test   # runs the tcltest and pytest suites, last line "N passed, N failed"
 
-Both install the Python packages they need (numpy, scipy, sympy, pytest) where they are missing. They need tclsh, python3, ngspice, Magic, netgen, KLayout, the SKY130 PDK under `$PDK_ROOT` and the sign-off command `signoff`, and stop with a message that names whichever is missing. `make layout` alone builds the GDS of every cell into build/layout/.
+Both install the Python packages they need (numpy, scipy, sympy, pytest) where they are missing, into python3 where pip may install there and otherwise into a virtual environment in build/venv. They need tclsh, python3, ngspice, Magic, netgen, KLayout, the SKY130 PDK under `$PDK_ROOT` and the sign-off command `signoff`, and stop with a message that names whichever is missing. `make layout` alone builds the GDS of every cell into build/layout/.
 
     bin/piloop size [SPEC]
 
