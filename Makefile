@@ -4,6 +4,8 @@ VENV = build/venv
 PYTHON ?= $(shell if [ -x $(VENV)/bin/python3 ]; then echo $(VENV)/bin/python3; else echo python3; fi)
 SPEC ?= examples/fsk_transmitter.tcl
 PYTHON_PACKAGES = numpy scipy sympy pytest
+# the kit variant under PDK_ROOT, sky130A where the environment names none
+export PDK ?= sky130A
 
 .PHONY: all tools setup size layout signoff test clean
 
