@@ -214,6 +214,13 @@ def pulse_gains(folder):
     return currents, rows
 
 
+def farthest_from_one(rows):
+    """the (width, out, side, gain) row whose gain lies farthest from 1, the first of equals"""
+    if not rows:
+        raise Failure("no pulse gain to compare")
+    return max(rows, key=lambda row: abs(row[3] - 1))
+
+
 def vd_steps(folder, current):
     """per pulse: vd before, peak-to-peak within the event, settled step and the ideal step"""
     stop = STEP_PULSES[-1][0] + PERIOD
@@ -251,7 +258,7 @@ def main():
                     for width, out, side, gain in rows:
                         gain_lines.append(f"{form:9} {corner:7} {code:4} {width * 1e9:5.1f} {out:>5} {side:6} {gain:7.3f}"
                                           f"  {os.path.relpath(gain_folder, ROOT)}")
-                    width, out, side, gain = max(rows, key=lambda row: abs(row[3] - 1))
+                    width, out, side, gain = farthest_from_one(rows)
                     ip = sum(currents["0.9"]) / 2
                     steps = vd_steps(step_folder, ip)
                     for k, (before, swing, step, late, ideal) in enumerate(steps):
