@@ -7,12 +7,13 @@ PYTHON_PACKAGES = numpy scipy sympy pytest
 # the kit variant under PDK_ROOT, sky130A where the environment names none
 export PDK ?= sky130A
 
-.PHONY: all tools setup size layout signoff test clean
+.PHONY: all tools setup size tables netlist layout signoff compare test clean
 
-all: size layout signoff
+all: size tables netlist layout signoff compare
 
 tools:
 	@command -v tclsh >/dev/null || { echo "make: tclsh is missing (apt-get install tcl)" >&2; exit 1; }
+	@echo 'package require csv' | tclsh >/dev/null 2>&1 || { echo "make: tcllib's csv package is missing (apt-get install tcllib)" >&2; exit 1; }
 	@command -v $(PYTHON) >/dev/null || { echo "make: $(PYTHON) is missing" >&2; exit 1; }
 	@command -v ngspice >/dev/null || { echo "make: ngspice is missing" >&2; exit 1; }
 	@command -v magic >/dev/null || { echo "make: magic is missing" >&2; exit 1; }
@@ -36,6 +37,17 @@ size: setup
 	tclsh bin/piloop size $(SPEC) > build/size/$(basename $(notdir $(SPEC))).txt
 	@cat build/size/$(basename $(notdir $(SPEC))).txt
 
+# device and mismatch tables, then the pump netlists from them, into build/ for
+# signoff to compare with the committed copies
+tables: tools
+	@mkdir -p build
+	tclsh bin/piloop tables --out build/tables --mismatch
+
+netlist: tables
+	@mkdir -p build/netlists
+	tclsh bin/piloop netlist $(SPEC) --tables build/tables --out build/netlists > build/netlists/report.txt
+	@cat build/netlists/report.txt
+
 MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_CELLS = cp_bias cp_core chargepump
@@ -57,6 +69,10 @@ layout: tools
 
 signoff: setup layout
 	signoff run signoff/chargepump.toml
+
+# predicted up/down mismatch against the Monte Carlo samples that signoff just ran
+compare: setup
+	$(PYTHON) checks/mismatch_compare.py build/netlists/report.txt build/signoff/chargepump/spec/mismatch
 
 test: setup
 	PYTHON=$(PYTHON) bash tests/run

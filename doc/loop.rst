@@ -53,7 +53,7 @@ The pump charge arrives as a short pulse at each reference edge, so the sampled 
 
    L(z) = K T (T z/(z-1)^2 + (tz - tp) z/(z-1) - (tz - tp) z/(z-a))    a = exp(-T/tp)
 
-Its closed-loop poles are the roots of a cubic in z, found in closed form (piloop::loop::dt_poles). Note that the discrete-time margin of the default design (53.8 degrees) lies well above the continuous margin less the sampling lag (43.4 degrees). The lag figure treats the pump current as held over the whole reference period, a delay of T/2 that the pulse does not have. The lag is printed because the design guide quotes it, and the refusal uses the discrete-time loop.
+Its closed-loop poles are the roots of a cubic in z, found in closed form (piloop::loop::dt_poles). Note that the discrete-time margin of the default design (53.8 degrees) lies well above the continuous margin less the sampling lag (43.4 degrees). The lag figure treats the pump current as held over the whole reference period, a delay of T/2 that the pulse does not have. The lag is printed because Piloop architecture, section Loop, quotes it, and the refusal uses the discrete-time loop.
 
 The step response is summed from the residues at the three closed-loop poles. Two poles closer than a part in 1e4 are taken as one double pole, because the residues of a near pair grow as one over their distance and their rounding would dominate the sum.
 
@@ -143,7 +143,7 @@ R2 is drawn as r2_segments equal sky130_fd_pr__res_xhigh_po_0p35 segments in ser
 Default design
 --------------
 
-examples/fsk_transmitter.tcl holds the loop of the design guide. `bin/piloop size` printed the table below.
+examples/fsk_transmitter.tcl holds the loop of Piloop architecture, section Loop. `bin/piloop size` printed the table below.
 
 .. code-block:: text
 
@@ -171,7 +171,7 @@ examples/fsk_transmitter.tcl holds the loop of the design guide. `bin/piloop siz
    C units                                     -                           132
    C1 units                                    -                           4
 
-Every figure of the design guide's loop table is met to its printed precision but one. The guide gives a sampling lag of 17 degrees at N = 40, which the loop reaches only with Ip x Kvco 10 % high (16.9 degrees). At the nominal gain the lag at N = 40 is 15.6 degrees. The test cases that hold the guide's figure are kept and listed in tests/misses.
+Every figure of the loop table in Piloop architecture, section Loop, is met to its printed precision but one. The table gives a sampling lag of 17 degrees at N = 40, which the loop reaches only with Ip x Kvco 10 % high (16.9 degrees). At the nominal gain the lag at N = 40 is 15.6 degrees. The test cases that hold the table's figure are kept and listed in tests/misses.
 
 Checks of the sizing
 --------------------

@@ -82,5 +82,56 @@ proc devices::read {file cell} {
     if {!$found} {
         error "devices: no subcircuit $cell in $file"
     }
+    if {[dict size $devices] > 0} {
+        set devices [sized $devices [file join [file dirname $file] sizes.txt] [string tolower $cell]]
+    }
     dict create ports $ports devices $devices cells $cells
+}
+
+# w, l and m of every transistor from the sizes file that piloop netlist writes with the netlists
+proc devices::sized {devices file cell} {
+    if {![file exists $file]} {
+        error "devices: sizes file $file is missing"
+    }
+    set handle [open $file]
+    set lines [split [::read $handle] \n]
+    close $handle
+
+    set sizes [dict create]
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[llength $line] != 6} {
+            error "devices: $file:$number is not 'cell instance device w l m'"
+        }
+        lassign $line owner name type w l m
+        if {![string is double -strict $w] || ![string is double -strict $l] || ![string is integer -strict $m] || $m < 1} {
+            error "devices: $file:$number has a size that is not a number"
+        }
+        if {$owner eq $cell} {
+            dict set sizes $name [list $type $w $l $m]
+        }
+    }
+
+    foreach name [dict keys $devices] {
+        if {![dict exists $sizes $name]} {
+            error "devices: $name of $cell has no size in $file"
+        }
+        lassign [dict get $sizes $name] type w l m
+        if {$type ne [dict get $devices $name type]} {
+            error "devices: $name of $cell is [dict get $devices $name type] in the netlist and $type in $file"
+        }
+        dict set devices $name w [expr {double($w)}]
+        dict set devices $name l [expr {double($l)}]
+        dict set devices $name m $m
+        dict unset sizes $name
+    }
+    if {[dict size $sizes] > 0} {
+        error "devices: $file sizes [join [dict keys $sizes] {, }] that $cell does not hold"
+    }
+    return $devices
 }

@@ -12,6 +12,10 @@ namespace eval piloop::spec {
     # N_min and N_max default to N
     variable optional {c_over_c1 c_cm c_sense r2_segments c1_units N_min N_max gain_low gain_high}
     variable whole {N N_min N_max r2_segments c1_units}
+
+    # read by piloop netlist, with defaults in piloop/pump.tcl
+    variable pump {source_edge cascode_edge up_margin sink_edge sink_cascode_edge dn_margin
+        stack_voltage mismatch_limit}
 }
 
 proc piloop::spec::refuse {input message} {
@@ -95,8 +99,13 @@ proc piloop::spec::check {values} {
     variable defaults
     variable optional
     variable whole
+    variable pump
 
     foreach name [dict keys $values] {
+        if {$name in $pump} {
+            dict unset values $name
+            continue
+        }
         if {$name ni $required && $name ni $optional} {
             refuse $name "unknown input"
         }

@@ -98,8 +98,8 @@ def devices():
 @pytest.fixture(scope="module")
 def simulated(devices, tmp_path_factory):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
-    assert "PDK_ROOT" in os.environ and "PDK" in os.environ, "PDK_ROOT and PDK must be set"
-    library = Path(os.environ["PDK_ROOT"], os.environ["PDK"],
+    assert "PDK_ROOT" in os.environ, "PDK_ROOT must be set"
+    library = Path(os.environ["PDK_ROOT"], os.environ.get("PDK", "sky130A"),
                    "libs.tech/combined/sky130.lib.spice")
     assert library.is_file(), f"{library} not found"
 

@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -13,7 +14,10 @@ MOBILITY = 0.01217 * 0.95        # u0 of the kit's pfet bin for l = 2 um, times 
 OXIDE = 4.23e-9                  # toxe, m
 SLOPE = 1.3
 TEMPERATURE = 398.15
-RATIO = 400 / 2                  # W/L of one up source
+SOURCE = re.search(r"^xsrc_p_up .* w=(\S+) l=(\S+) m=(\d+)$",
+                   (Path(__file__).resolve().parents[1] / "netlists" / "cp_core.spice").read_text(), re.M)
+WIDTH, LENGTH, FINGERS = float(SOURCE.group(1)), float(SOURCE.group(2)), int(SOURCE.group(3))
+RATIO = WIDTH * FINGERS / LENGTH  # W/L of one up source
 IP_CODE7 = 81.25e-6
 
 
@@ -30,8 +34,9 @@ def hand_edge(current=IP_CODE7):
 
 def test_hand_numbers_of_the_manual():
     edge, inversion = hand_edge()
-    assert inversion == pytest.approx(2.15, abs=0.01)
-    assert edge == pytest.approx(0.148, abs=0.001)
+    assert RATIO == 150
+    assert inversion == pytest.approx(2.86, abs=0.01)
+    assert edge == pytest.approx(0.155, abs=0.001)
 
 
 @pytest.fixture(scope="module")
@@ -61,12 +66,12 @@ wrdata op.txt v(xdut.vbp) v(xdut.xcore.s_p_up) @m.{source}[id] @m.{source}[vdsat
     op = spice.table(folder / "op" / "op.txt", ("v(xdut.vbp)", "v(xdut.xcore.s_p_up)"))
     gate = op["v(xdut.vbp)"][0]
 
-    # the same 40 fingers alone, gate held at the operating point, drain swept
+    # the same fingers alone, gate held at the operating point, drain swept
     sweep = spice.header("ss", 125) + f"""
 vdd vdd 0 1.8
 vg g 0 {gate}
 vd d 0 1.8
-xsource d g vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 m=40
+xsource d g vdd vdd sky130_fd_pr__pfet_01v8 w={WIDTH} l={LENGTH} m={FINGERS}
 .control
 set wr_singlescale
 set wr_vecnames

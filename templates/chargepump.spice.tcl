@@ -1,0 +1,7 @@
+[header]
+* chargepump: differential charge pump with trimmed current and its bias
+
+.subckt chargepump vdd vss up dn trim0 trim1 trim2 ibias outp outn
+xbias vdd vss ibias trim0 trim1 trim2 vbp vcp vcpoff vbn vcn vcnoff cp_bias
+xcore vdd vss up dn outp outn vbp vcp vcpoff vbn vcn vcnoff cp_core
+.ends
