@@ -29,7 +29,7 @@ Findings of the first review
      - serious
      - With rail-side switches, the source node of a wide PMOS source sags in the off time and recharges at each pulse, so the pump delivers 2 to 3 times Ip per unit of pulse width near lock. Crossover moves to 1.2 to 1.4 MHz and the margin falls to 25 to 32 degrees.
      - Always-on sources steered by their own cascodes, no series switch. Pulse gain at 0.3, 1 and 3 ns, codes 0 and 7 and three output voltages, held within 5 % of 1 and used by the prediction.
-     - benches/mismatch.sp prints pulse_gain at every corner. On the extracted block (`signoff run signoff/chargepump.toml`) it lies within 0.93 to 1.09 at 1 ns and 0.98 to 1.09 at 3 ns, but 0.77 to 1.38 at 0.3 ns, outside the 5 %. doc/sizing.rst, section Pulse gain, gives the cause. The prediction that uses it is not built yet.
+     - benches/mismatch.sp prints pulse_gain at every corner. On the extracted block (`signoff run signoff/chargepump.toml`) with the netlists from the device tables it lies within 0.92 to 1.11 at 1 ns and 0.98 to 1.04 at 3 ns, but 0.70 to 1.26 at 0.3 ns, outside the 5 %. doc/sizing.rst, section Pulse gain, gives the cause. The prediction that uses it is not built yet.
    * - DR-4
      - serious
      - Reading the step-response peak from 100 ns cycle averages costs up to 6.6 % of wn by rounding and 13 % by a one-cycle slip, and overshoot barely moves between zeta = 0.81 and 0.99.
@@ -39,7 +39,7 @@ Findings of the first review
      - serious
      - Ip(1) 0.45 LSB high passes the trim row, yet at 1.19 times Kvco both codes miss by 10.8 %. A 0.05 grid over Kvco reads 10.0 % at 1.20 and passes.
      - Exact worst cases between adjacent codes and at the ends. First trim step designed to 0.3 LSB, Ip(0) at most 39 uA.
-     - benches/trim.sp: first step within 0.003 LSB and Ip(0) 37.2 to 38.3 uA at the five corners after extraction. tests/test_benches.py holds the 0.45 LSB table of this finding. The calibration routine and its test are not built yet (chargepump:spec:calibration).
+     - benches/trim.sp: first step within 0.0033 LSB and Ip(0) 37.2 to 38.3 uA at the five corners after extraction, with the netlists from the device tables. tests/test_benches.py holds the 0.45 LSB table of this finding. The calibration routine and its test are not built yet (chargepump:spec:calibration).
    * - DR-6
      - serious
      - At 0.6 times Kvco and code 7, a lock point at Vd = +0.9 V puts the N+1 state at 1.067 V and the step overshoots to 1.20 V, past the pump's headroom.
@@ -64,7 +64,7 @@ Findings of the first review
      - moderate
      - The MiM array with its dummy ring and the PMOS sources need more area than budgeted.
      - Area budget rebuilt to about 46,500 um2, stretch row at 50,000.
-     - Area row on every run: 44,707 um2 for the pump and bias alone (stretch limit 50,000). The region areas of doc/sizing.rst lie above their budgets.
+     - Area row on every run: 58,587 um2 for the pump and bias alone with the netlists from the device tables, over the stretch limit of 50,000. The region areas of doc/sizing.rst lie above their budgets.
    * - DR-11
      - serious
      - A buffer-held dump node needs a rail-to-rail input that 1.8 V does not allow. A series switch with a cascode per branch leaves a floating node that gives a pulse gain of 0.55 to 1.34 and 4.3 to 9.4 mV of ripple.

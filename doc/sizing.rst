@@ -1,156 +1,315 @@
 Pump sizing
 ===========
 
-`chargepump` holds the pump core cp_core and its bias cp_bias (Piloop architecture, sections Block, Subcells and Trim). Each output half has a PMOS up source and an NMOS down sink that conduct all the time. The drain of every source feeds two steering cascodes, one into its output and one into the shared dump node, and the cascodes themselves do the steering. A driver moves each cascode gate between its on rail (vcp for PMOS, vcn for NMOS) and an off rail about 0.6 V past it (vcpoff, vcnoff), so no switch sits in series with a source and no node floats. The dump node is held by a clamp of two diode-connected devices. The netlists are netlists/cp_core.spice, netlists/cp_bias.spice and netlists/chargepump.spice, sized by the hand calculation below until the device tables take over.
+`chargepump` holds the pump core cp_core and its bias cp_bias (Piloop architecture, sections Block, Subcells and Trim). Each output half has a PMOS up source and an NMOS down sink that conduct all the time. The drain of every source feeds two steering cascodes, one into its output and one into the shared dump node, and the cascodes themselves do the steering. A driver moves each cascode gate between its on rail (vcp for PMOS, vcn for NMOS) and an off rail about 0.6 V past it (vcpoff, vcnoff), so no switch sits in series with a source and no node floats. The dump node is held by a clamp of two diode-connected devices. The netlists are netlists/cp_core.spice, netlists/cp_bias.spice and netlists/chargepump.spice, written by `piloop netlist` from the device tables.
+
+Sizing from the device tables
+-----------------------------
+
+`piloop netlist` writes netlists/cp_core.spice, netlists/cp_bias.spice and netlists/chargepump.spice from the templates in templates/, and netlists/sizes.txt, from which the Magic generators under layout/ take every width, length and finger count. The sizes come from the device tables of tables/ (see Device tables below) and the budgets of Piloop architecture, section Headroom. A SPEC may set the budgets (source_edge, cascode_edge, up_margin, sink_edge, sink_cascode_edge, dn_margin, stack_voltage and mismatch_limit). examples/fsk_transmitter.tcl sets none, so the plan's values hold.
+
+Every stack is sized at code 7 (Ip = 81.25 uA). For each of the fifteen corners of the tables (tt, ss, ff, sf and fs at -40, 27 and 125 C), the saturation edge of a candidate device is read at its current density. The least finger count whose greatest edge meets the budget is taken, in steps of five fingers so that the pump bias diodes, at 2/5 of a source, stay whole. The source and its cascode then leave a headroom of 0.4 V less both edges at each corner, and the stack is refused where the least of these falls under its margin. The least headroom lies at 125 C for both stacks, because at a fixed current density the edge follows temperature and hardly moves with process. The tables do not model the body effect of a cascode, whose source sits about 0.2 V from its bulk.
+
+The matched pairs are then checked against the mismatch table. The up/down mismatch of one output is that of its up source against the mirror leg xmirror_p, combined with that of the NMOS pump bias diode xpump_n against its sink. The 1-sigma of each device is read from the table at its width, length and current density, and the four are added in quadrature at codes 0 and 7. The source whose pair contributes more is grown until three sigma meets mismatch_limit (4 %). The mean of the random mismatch is zero, so this leaves the rest of the specification's 6 % for systematic error. At the default budgets no source had to grow.
+
+The pump bias diodes and the mirror leg are 2/5 of a source and its cascode. The ibias diode, the trim legs and the rail branches are counted in units of 2.5 uA. The cascode bias replicas (xvcp_rep, xvcn_rep) run at 3.69 and 3.61 times the current density of their cascodes, the ratios of the hand design. The remaining devices (logic, drivers, reservoirs, clamp, trim switches, the rail level shifts and the triode devices of the cascode bias) are design choices held in piloop/pump.tcl and explained in the sections below.
 
 Devices
 -------
 
-Widths and lengths are in um. A device of n fingers is drawn as n fingers of the given width and written with m = n in the netlist. Currents are at code 7 (Ip = 81.25 uA).
+Widths and lengths are in um. A device of n fingers is drawn as n fingers of the given width and written with m = n in the netlist. Currents are at code 7. gm/Id, edge and headroom are read from the tables at the corner where the device's edge is greatest, which is ss at 125 C for every sized device. For a stack device the headroom is its budget less its edge. For the ibias diode and the legs it is the gate voltage less the edge, because their drains sit at or above their gates. The figures are those printed by `tclsh bin/piloop netlist` with the committed tables.
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 10 8 8 8 40
+   :widths: 22 7 6 5 6 7 7 7 8 25
 
    * - Instance
      - Device
      - W
      - L
      - Fingers
-     - Role, current
+     - I (uA)
+     - gm/Id (1/V)
+     - Edge (V)
+     - Headroom (V)
+     - Role
    * - xsrc_p_up, xsrc_n_up
      - pfet
      - 10
      - 2
-     - 40
-     - up sources, Ip each
+     - 30
+     - 81.25
+     - 10.55
+     - 0.1482
+     - 0.0018
+     - up sources
    * - xsrc_p_dn, xsrc_n_dn
      - nfet
      - 8
      - 2
-     - 20
-     - down sinks, Ip each
+     - 40
+     - 81.25
+     - 15.94
+     - 0.1169
+     - 0.0031
+     - down sinks
    * - xcas_*_up_out, xcas_*_up_dump
      - pfet
-     - 6
-     - 0.25
-     - 10
+     - 3
+     - 0.5
+     - 30
+     - 81.25
+     - 10.94
+     - 0.1490
+     - 0.0010
      - steering cascodes of the up sources, Ip when on
    * - xcas_*_dn_out, xcas_*_dn_dump
      - nfet
-     - 8
-     - 0.15
+     - 2
+     - 0.2
+     - 45
+     - 81.25
+     - 16.80
+     - 0.1187
+     - 0.0013
+     - steering cascodes of the down sinks
+   * - xpump_p, xmirror_p
+     - pfet
      - 10
-     - steering cascodes of the sinks, Ip when on
-   * - xft_*_up, xft_*_dn
-     - pfet, nfet
-     - 3, 4
-     - 0.25, 0.15
-     - 10
-     - feedthrough dummies, half an output cascode, source and drain on the output
-   * - xdrv_*_up_*_n, _p, _h
-     - nfet, pfet, nfet
-     - 6
-     - 0.15
-     - 2, 2, 1
-     - PMOS cascode drivers: pull-down to vcp, pull-up to vcpoff, nfet help on the pull-up
-   * - xdrv_*_dn_*_h, _l
-     - nfet
-     - 6
-     - 0.15
-     - 4, 2
-     - NMOS cascode drivers: pull-up to vcn, pull-down to vcnoff
-   * - xup_*, xdn_*
-     - nfet, pfet
-     - 3 to 6
-     - 0.15
-     - 1 to 4
-     - input inverters, NOR and NAND of the make-before-break logic, output inverters
-   * - xres_*
-     - nfet, pfet
-     - 10
-     - 10
+     - 2
+     - 12
+     - 32.5
+     - 10.55
+     - 0.1482
+     - 0.0018
+     - pump bias diode and mirror leg
+   * - xpump_p_cas, xmirror_p_cas
+     - pfet
      - 3
-     - reservoirs of the four driver rails, about 2.4 pF each
-   * - xclamp_p, xclamp_n
-     - pfet, nfet
-     - 5, 4
-     - 1
-     - 2, 1
-     - dump clamp
+     - 0.5
+     - 12
+     - 32.5
+     - 10.94
+     - 0.1490
+     - 0.0010
+     - their cascodes
+   * - xpump_n
+     - nfet
+     - 8
+     - 2
+     - 16
+     - 32.5
+     - 15.94
+     - 0.1169
+     - 0.0031
+     - NMOS pump bias diode
+   * - xpump_n_cas
+     - nfet
+     - 2
+     - 0.2
+     - 18
+     - 32.5
+     - 16.80
+     - 0.1187
+     - 0.0013
+     - its cascode
    * - xibias
      - nfet
      - 4
      - 2
      - 4
-     - ibias diode, 10 uA, 2.5 uA per finger
+     - 10
+     - 13.45
+     - 0.1448
+     - 0.4626
+     - ibias diode, 2.5 uA per finger
    * - xleg_base, xleg_trim0..2
      - nfet
      - 4
      - 2
      - 6, 1, 2, 4
-     - trim legs, 2.5 uA per finger into vbp
+     - 2.5 per finger
+     - 13.45
+     - 0.1448
+     - 0.4626
+     - trim legs into vbp
+   * - xbias_n, xvcp_sink, xvcnoff_sink
+     - nfet
+     - 4
+     - 2
+     - 4, 11, 8
+     - 10, 27.5, 20
+     - 13.45
+     - 0.1448
+     -
+     - mirror units for the rail branches
+   * - xvcp_rep, xvcn_rep
+     - pfet, nfet
+     - 8.25, 8.44
+     - 0.5, 0.2
+     - 1
+     - 27.5
+     -
+     -
+     -
+     - cascode bias replicas, at 3.69 and 3.61 times their cascode's density
+   * - xft_*_up, xft_*_dn
+     - pfet, nfet
+     - 1.5, 1
+     - 0.5, 0.2
+     - 30, 45
+     -
+     -
+     -
+     -
+     - feedthrough dummies, half an output cascode
+   * - xvcp_tri, xvcn_tri
+     - pfet, nfet
+     - 3.8, 1.85
+     - 2, 1
+     - 1
+     -
+     -
+     -
+     -
+     - triode devices of the cascode bias, held (see Bias rails)
+   * - xbias_p, xvcpoff_src, xvcn_src
+     - pfet
+     - 4, 2, 2
+     - 1
+     - 2, 8, 11
+     - 10, 20, 27.5
+     -
+     -
+     -
+     - PMOS bias and its mirrors, held
+   * - xvcpoff_shift, xvcnoff_shift
+     - nfet
+     - 10
+     - 1
+     - 32
+     - 20
+     -
+     -
+     -
+     - level shifts to the off rails, held
    * - xsw_*
      - nfet
      - 0.42
      - 0.15
      - 6, 1, 2, 4
-     - trim switches, one finger per leg finger
-   * - xpump_p, xpump_p_cas
-     - pfet
-     - 10, 6
-     - 2, 0.25
-     - 16, 4
-     - pump bias diode with its cascode, 2/5 of one up source, 32.5 uA
-   * - xmirror_p, xmirror_p_cas
-     - pfet
-     - 10, 6
-     - 2, 0.25
-     - 16, 4
-     - mirror leg into the NMOS pump bias diode, 32.5 uA
-   * - xpump_n, xpump_n_cas
+     -
+     -
+     -
+     -
+     - trim switches, one finger per leg finger, held
+   * - xdrv_*_up_*_n, _p, _h
+     - nfet, pfet, nfet
+     - 6
+     - 0.15
+     - 2, 2, 1
+     -
+     -
+     -
+     -
+     - PMOS cascode drivers, held
+   * - xdrv_*_dn_*_h, _l
      - nfet
-     - 8, 8
-     - 2, 0.15
-     - 8, 4
-     - NMOS pump bias diode with its cascode, 2/5 of one sink
-   * - xbias_n, xbias_p
+     - 6
+     - 0.15
+     - 16, 1
+     -
+     -
+     -
+     -
+     - NMOS cascode drivers, held
+   * - xup_*, xdn_*
      - nfet, pfet
-     - 4
-     - 2, 1
-     - 4, 2
-     - 10 uA PMOS bias for the rail generators
-   * - xvcp_tri, xvcp_rep, xvcp_sink
-     - pfet, pfet, nfet
-     - 4.4, 5.5, 4
-     - 1, 0.25, 2
-     - 1, 1, 4
-     - vcp: a triode device under a cascode replica, 10 uA
-   * - xvcpoff_src, xvcpoff_shift
+     - 3 to 6
+     - 0.15
+     - 1 to 8
+     -
+     -
+     -
+     -
+     - steering logic, held
+   * - xres_*
+     - nfet, pfet
+     - 10
+     - 10
+     - 3
+     -
+     -
+     -
+     -
+     - reservoirs of the four driver rails, held
+   * - xclamp_p, xclamp_n
      - pfet, nfet
-     - 2, 10
-     - 1, 1
-     - 1, 4
-     - vcpoff: an NMOS diode above vcp, 2.5 uA
-   * - xvcn_src, xvcn_tri, xvcn_rep
-     - pfet, nfet, nfet
-     - 4, 1.3, 7.5
-     - 1, 1, 0.15
-     - 2, 1, 1
-     - vcn: the same form for the NMOS cascodes, 10 uA
-   * - xvcnoff_shift, xvcnoff_sink
-     - nfet
-     - 10, 4
-     - 1, 2
-     - 4, 1
-     - vcnoff: an NMOS diode below vcn, 2.5 uA
+     - 5, 4
+     - 1
+     - 2, 1
+     -
+     -
+     -
+     -
+     - dump clamp, held
+
+The up stack keeps 0.1027 V of its 0.4 V at ss and 125 C (source edge 0.1482 V, cascode edge 0.1490 V) against a margin of 0.10 V. The down stack keeps 0.1644 V (0.1169 and 0.1187 V) against 0.16 V. The mismatch table predicts a 1-sigma up/down mismatch of 0.82 % at code 7 and 0.92 % at code 0, or 2.46 % and 2.77 % at three sigma.
+
+Device tables
+-------------
+
+The device tables give the DC behaviour of one 10 um finger of nfet_01v8 and pfet_01v8 at 1.8 V, for the processes tt, ss, ff, sf and fs at -40, 27 and 125 C. `piloop tables` fills templates/table.sp.tcl once per device, process and temperature. Each deck holds seven devices of L = 0.15, 0.2, 0.5, 1, 2, 4 and 8 um, each with its own drain ammeter. The drain is swept from 0 to 0.6 V in 5 mV steps inside a gate sweep from 0 to 1.8 V in 10 mV steps. The pfet is described by magnitudes, with source and body at 1.8 V. Each deck runs in its own folder under build/tables/run/ with one ngspice thread, and the decks run side by side up to the number of cores (`--jobs`). One CSV is written per device and process (tables/nfet_01v8_tt.csv and so on), and it opens with a comment line that names the generator. Every number is written with four significant digits, so repeated runs give the same bytes. The ten files hold 1.47 MB together.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - Unit
+     - Meaning
+   * - temp
+     - C
+     - temperature
+   * - l
+     - um
+     - channel length
+   * - vgs
+     - V
+     - gate-source voltage magnitude
+   * - id_w
+     - uA/um
+     - drain current per um of width at \|vds\| = 0.3 V
+   * - gm_id
+     - 1/V
+     - gm/Id, central difference over the gate steps, one-sided at the ends
+   * - gds_id
+     - 1/V
+     - gds/Id, central difference between 0.295 and 0.305 V
+   * - vdsat
+     - V
+     - saturation edge, empty where the device is in triode at 0.3 V
+
+The saturation edge is defined under Headroom and the saturation edge below. In the tables it is interpolated linearly between the 5 mV grid points, and left empty where the line through the currents at 0.3 and 0.6 V is not positive at 0 V or where no grid point below 0.3 V reaches 95 % of it.
+
+piloop/tables.tcl looks up a device, process, temperature and length at a given id_w, gm_id or vgs, and interpolates linearly between the two rows that bracket the value. A gm_id is searched only above the gate voltage of the block's largest gm_id, where gm/Id falls with the gate voltage. A length between two table lengths is interpolated in ln(L). The temperature must be one of the table's. A value or length outside the table is refused with its bounds and never extrapolated. Below about 1e-7 uA/um the current is set by the simulator's minimum conductance (gmin, 1e-12 S), not by the device, and the columns there are not used for sizing.
+
+The tables are taken at a finger width of 10 um, the width of the up sources. The other sized devices use fingers of 8 um (sinks), 3 um (PMOS cascodes), 2 um (NMOS cascodes) and 4 um (mirror units), which fall in other model bins, so their figures carry the difference between bins. That difference was not measured.
+
+Mismatch table
+--------------
+
+`piloop tables --mismatch` writes tables/mismatch_tt.csv. It gives the 1-sigma current mismatch of two equal devices, sigma of (I1 - I2)/((I1 + I2)/2) in %, for nfet_01v8 and pfet_01v8 at tt, 27 C and 1.8 V, at total widths W of 10, 40, 160 and 640 um (m fingers of 10 um), lengths of 0.5, 1, 2 and 4 um and current densities of 0.05, 0.2 and 0.8 uA/um, with the drains at \|vds\| = 0.3 V. The gate of each pair is set by a diode-connected reference of the same size, forced with Id/W x W. Mismatch is applied with the header that `signoff sim ... --samples N` writes (MC_MM_SWITCH = 1, the continuous models of the kit and `.option seed`). Seeds 1 to 20 each carry 5 pairs per point, for 100 pairs per point and a sigma good to about 7 %. The decks run in build/tables/run/mismatch_s*/ with one ngspice thread each.
+
+The kit divides its Vth mismatch by the square root of its own mult parameter, which m= leaves at 1. The extracted netlist lists every finger as its own instance with its own draw, so the pair devices carry mult = m to average alike. A Monte Carlo run of the schematic netlists, whose sources are single instances with m =, reads about sqrt(m) times too wide. The rows of the specification are judged on the extracted netlist.
+
+A lookup interpolates A = sigma x sqrt(W L) linearly in ln W, ln L and ln Id/W and divides by sqrt(W L). A point outside the grid is refused with its bounds. At one point the table was held against the kit's Vth mismatch alone (sw_mm_vth0 = 5.856 mV um for pfet_01v8 and 3.356 mV um for nfet_01v8), sigma = 100 x gm/Id x sqrt(2) x sw_mm_vth0 / sqrt(W L), with gm/Id from an operating point. For one finger of 10 x 2 um at 0.2 uA/um the nfet gives 2.22 % by hand and 2.44 % in the table, and the pfet 2.59 % by hand and 2.50 % in the table. A separate run of 1000 pairs gave 2.26 % and 2.67 %. The mobility and oxide terms of the kit's mismatch are commented out in models_fet.spice, so the Vth term is the whole of it.
 
 Headroom and the saturation edge
 --------------------------------
 
 Each output must work from 0.4 to 1.4 V, so the up stack has 0.4 V at the top of the range and the down stack 0.4 V at the bottom (Piloop architecture, section Headroom). The saturation edge of a device is the drain-source voltage at which its drain current falls 5 % below the straight line through its currents at 0.3 and 0.6 V of drain-source voltage, with the gate held. The line takes out channel-length modulation, so the edge measures how far the device is from triode and not how flat it is.
 
-The sources are long devices (L = 2 um) for matching and output resistance, and wide enough for an edge under the 0.15 V budget at ss, 125 C and code 7. The cascodes are short (0.25 um PMOS, 0.15 um NMOS) to keep their gate charge small. A 0.15 um PMOS cascode was tried first and lost 2 to 3 % of its current between outputs of 0.9 and 1.4 V through drain-induced barrier lowering, against 0.5 % at 0.25 um, so the PMOS cascodes are 0.25 um long. The NMOS cascodes are 0.15 um long, because their gate rail vcn must stay low enough for the NMOS pull-up of the driver to conduct (see Drivers below).
+The sources are long devices (L = 2 um) for matching and output resistance, and `piloop netlist` makes them wide enough for an edge under the 0.15 V budget (0.12 V for the sinks) at every corner. The cascodes are short (0.5 um PMOS, 0.2 um NMOS) to keep their gate charge small, and wide enough for their own budgets. Against the hand design of the earlier issue the tables gave fewer up source fingers (30 against 40), twice the sink fingers (40 against 20) and three and four and a half times the cascode fingers (30 and 45 against 10). The hand design had its cascodes at edges of 0.20 and 0.15 V at ss and 125 C, past their budgets.
 
 Hand calculation of the up source
 ---------------------------------
@@ -179,28 +338,28 @@ The up source is checked at its worst corner, ss at 125 C, code 7 (Ip = 81.25 uA
      - 34.3 mV
      - kT/q at 125 C
    * - Ispec = 2 n u Cox (W/L) Ut^2
-     - 37.8 uA for W/L = 400/2
+     - 28.4 uA for W/L = 300/2
      -
    * - inversion coefficient IC = Ip / Ispec
-     - 2.15
+     - 2.86
      - moderate inversion
    * - edge = 2 Ut (ln(e^sqrt(IC) - 1) - ln(e^sqrt(0.05 IC) - 1))
-     - 0.148 V
+     - 0.155 V
      - drain voltage at which the reverse current is 5 % of the forward one
 
-The calculation is held against the simulator by tests/test_sizing_ngspice.py (`python3 -m pytest -rA tests/test_sizing_ngspice.py`). It takes the operating point of the whole pump at ss, 125 C and code 7 with up held high and both outputs at 0.9 V, then sweeps the drain of the 40 fingers of xsrc_p_up alone with the gate at that point's vbp. The sweep gives an edge of 0.138 V and BSIM4 reports a vdsat of 0.132 V. The hand figure lies 7 % above the first and 12 % above the second, and the test holds it within 20 % of both. The source carries 82.1 uA at an operating drain-source voltage of 0.216 V, 78 mV above its edge.
+The calculation is held against the simulator by tests/test_sizing_ngspice.py (`python3 -m pytest -rA tests/test_sizing_ngspice.py`). It takes the operating point of the whole pump at ss, 125 C and code 7 with up held high and both outputs at 0.9 V, then sweeps the drain of the 30 fingers of xsrc_p_up alone with the gate at that point's vbp. The sweep gives an edge of 0.150 V, the tables 0.148 V, and BSIM4 reports a vdsat of 0.148 V. The hand figure lies 4 % above the sweep and 5 % above vdsat, and the test holds it within 20 % of both. The source carries 82.0 uA at an operating drain-source voltage of 0.218 V, 68 mV above its swept edge.
 
 Matching
 --------
 
-The up/down mismatch of one output is the mismatch of its up source against the mirror leg xmirror_p, times that of the pump bias diode xpump_n against its sink. The pump bias diode xpump_p is common to both paths and drops out. With the kit's Vth mismatch (sw_mm_vth0 = 5.856 mV um for pfet_01v8 and 3.356 mV um for nfet_01v8, in models_global.spice) and gm/Id of about 12 and 17 per volt at code 7, the 1-sigma mismatch is
+The up/down mismatch of one output is the mismatch of its up source against the mirror leg xmirror_p, combined with that of the pump bias diode xpump_n against its sink. The pump bias diode xpump_p is common to both paths and drops out. With the kit's Vth mismatch (sw_mm_vth0 = 5.856 mV um for pfet_01v8 and 3.356 mV um for nfet_01v8, in models_global.spice) and the tables' gm/Id of 12.8 and 20.2 per volt at tt, 27 C and code 7, the 1-sigma mismatch is
 
 .. code-block:: text
 
-   pfet: 5.856 mV um x sqrt(1 / 800 um2 + 1 / 320 um2) = 0.39 mV,  x 12 /V = 0.5 %
-   nfet: 3.356 mV um x sqrt(1 / 320 um2 + 1 / 128 um2) = 0.35 mV,  x 17 /V = 0.6 %
+   pfet: 5.856 mV um x sqrt(1 / 600 um2 + 1 / 240 um2) = 0.45 mV,  x 12.8 /V = 0.57 %
+   nfet: 3.356 mV um x sqrt(1 / 640 um2 + 1 / 256 um2) = 0.25 mV,  x 20.2 /V = 0.50 %
 
-or 0.8 % together. Sources of L = 1 um and half the area gave about twice that in the same estimate, which left little room under the Monte Carlo row (mean plus 3 sigma of 6 %), so the sources are 2 um long. The schematic netlist writes each source as one instance with m = 40. ngspice applies the kit's mismatch to such an instance as one draw, with the spread of a single finger, so a Monte Carlo run on the schematic reads about sqrt(40) times too wide. The extracted netlist has every finger as its own device, and the rows are judged on it.
+or 0.76 % together, against 0.82 % from the mismatch table. The sources are 2 um long, because sources of 1 um and half the area give about twice that. The schematic writes each source as one instance with m = 30 or 40, and ngspice applies the kit's mismatch to such an instance as one draw with the spread of a single finger (see Mismatch table). The extracted netlist has every finger as its own device, and the rows are judged on it.
 
 Every matched device is drawn in fingers of one width and length, so the kit's model bins, the extracted netlist and the schematic agree. An early form with the diode and mirror leg at a different finger width than the sources showed a systematic mismatch of 0.8 % from the bins alone.
 
@@ -214,14 +373,14 @@ Steering logic and drivers
 
 up and dn each pass two inverters (up_d is up delayed). The output steering signal up_out = OR(up, up_d) rises with up and falls with up_d, and the dump steering signal up_dump = NAND(up, up_d) falls with up_d and rises with up, so the cascode that turns on always moves before the one that turns off. A source is never left without a conducting cascode, and the overlap costs a fixed charge per edge, which the pulse gain does not see.
 
-The PMOS cascode gates are pulled down to vcp by an nfet and up to vcpoff by a pfet, helped by an nfet whose gate takes the complement, because a pfet whose source sits at vcpoff (1.0 to 1.2 V) has little gate drive at ss and -40 C. The NMOS cascode gates are pulled up to vcn and down to vcnoff by nfets. A pfet cannot pass vcn, which lies 0.8 to 1.0 V above vss, so the pull-up is an nfet whose conductance at that source voltage is small at the cold corners. The NMOS cascodes are therefore kept small (W = 20 um, L = 0.2 um) and the pull-up large (16 fingers of 6 um).
+The PMOS cascode gates are pulled down to vcp by an nfet and up to vcpoff by a pfet, helped by an nfet whose gate takes the complement, because a pfet whose source sits at vcpoff (1.0 to 1.2 V) has little gate drive at ss and -40 C. The NMOS cascode gates are pulled up to vcn and down to vcnoff by nfets. A pfet cannot pass vcn, which lies 0.8 to 1.0 V above vss, so the pull-up is an nfet whose conductance at that source voltage is small at the cold corners, and it is large (16 fingers of 6 um). The hand design kept the NMOS cascodes small (W = 20 um) for this pull-up. The tables now make them 90 um wide for their 0.12 V budget, and the drivers were not resized with them (see Pulse gain).
 
 Each output carries two feedthrough dummies, half an output cascode each, with source and drain on the output and the gate on the dump gate of the same source, which moves the other way.
 
 Bias rails
 ----------
 
-vcp comes from a triode pfet under a replica of the PMOS cascode at the cascode's current density (xvcp_tri, xvcp_rep). The replica holds the cascode's gate-source voltage, and the triode device adds a drop that sets the drain-source voltage of the up sources to 0.14 to 0.22 V at code 7, idle with the outputs at 0.9 V, over the five corners and ss -40 C and ff 125 C, where the edge is 0.11 to 0.14 V. The sinks sit at 0.13 to 0.22 V against an edge of 0.10 to 0.14 V. vcn is made the same way for the NMOS cascodes. The off rails are an NMOS diode above vcp and below vcn, 0.50 to 0.71 V past the on rails. Every cascode transition moves the charge of one cascode gate from the off rail to the on rail, so the level-shift branches carry 20 uA, and each rail has a MOS reservoir in cp_core. The replica branches carry 7.5 uA, the difference of the 27.5 uA sink and the level-shift current. The rails below were printed by `python3 checks/clamp_range.py --rails` (volts, code 7, pump idle, outputs at 0.9 V).
+vcp comes from a triode pfet under a replica of the PMOS cascode (xvcp_tri, xvcp_rep). The replica holds about the cascode's gate-source voltage, and the triode device adds a drop that sets the drain-source voltage of the up sources. The replica's width hardly moves that voltage (8.25 to 24 um changed it by 6 mV at ss and 125 C), so the triode device sets it. With the sizes from the tables the hand design's triode devices (1.8 um and 1.4 um) left the up sources at 0.30 V at ss and 125 C, which starves the cascode at an output of 1.4 V. They were widened to 3.8 and 1.85 um, which puts both sources near 0.22 V there. Operating points of the schematic at outputs of 0.9 V, run for triode widths of 1.8 to 5 um (scripts under /tmp, not committed), gave that choice. At ss and 125 C this leaves the up source 71 mV above its edge and its cascode, at an output of 1.4 V, 32 mV above its own. The up sources now sit at 0.149 to 0.219 V over the five corners and ss -40 C and ff 125 C, against a table edge of 0.118 to 0.148 V. The sinks sit at 0.128 to 0.233 V against 0.087 to 0.117 V. The triode devices are held in piloop/pump.tcl, because the tables hold no triode currents. vcn is made the same way for the NMOS cascodes. The off rails are an NMOS diode above vcp and below vcn, 0.49 to 0.72 V past the on rails. Every cascode transition moves the charge of one cascode gate from the off rail to the on rail, so the level-shift branches carry 20 uA, and each rail has a MOS reservoir in cp_core. The replica branches carry 7.5 uA, the difference of the 27.5 uA sink and the level-shift current. The rails below were printed by `python3 checks/clamp_range.py --rails` (volts, code 7, pump idle, outputs at 0.9 V).
 
 .. list-table::
    :header-rows: 1
@@ -236,68 +395,68 @@ vcp comes from a triode pfet under a replica of the PMOS cascode at the cascode'
      - s_p_up
      - s_p_dn
    * - tt, 27 C
-     - 0.683
-     - 0.437
-     - 1.059
-     - 0.634
-     - 0.942
-     - 0.346
-     - 1.623
-     - 0.168
+     - 0.661
+     - 0.531
+     - 1.170
+     - 0.597
+     - 0.865
+     - 0.282
+     - 1.619
+     - 0.170
    * - ss, 125 C
-     - 0.823
-     - 0.512
-     - 1.088
-     - 0.595
-     - 0.972
-     - 0.423
-     - 1.582
+     - 0.796
+     - 0.629
+     - 1.227
+     - 0.549
+     - 0.877
+     - 0.344
+     - 1.581
      - 0.213
    * - ff, -40 C
-     - 0.593
-     - 0.407
-     - 1.062
-     - 0.660
-     - 0.923
-     - 0.297
-     - 1.661
-     - 0.136
-   * - sf, 125 C
-     - 0.794
-     - 0.478
-     - 1.004
-     - 0.552
-     - 0.898
-     - 0.398
-     - 1.582
-     - 0.212
-   * - fs, -40 C
-     - 0.621
-     - 0.443
-     - 1.150
-     - 0.703
-     - 0.994
-     - 0.319
-     - 1.663
-     - 0.138
-   * - ss, -40 C
-     - 0.571
-     - 0.350
-     - 1.025
-     - 0.691
-     - 0.968
-     - 0.308
-     - 1.643
-     - 0.132
-   * - ff, 125 C
-     - 0.845
      - 0.575
-     - 1.132
-     - 0.563
-     - 0.921
-     - 0.407
-     - 1.601
-     - 0.220
+     - 0.477
+     - 1.146
+     - 0.628
+     - 0.856
+     - 0.242
+     - 1.651
+     - 0.141
+   * - sf, 125 C
+     - 0.767
+     - 0.597
+     - 1.145
+     - 0.505
+     - 0.817
+     - 0.331
+     - 1.583
+     - 0.223
+   * - fs, -40 C
+     - 0.603
+     - 0.511
+     - 1.230
+     - 0.672
+     - 0.914
+     - 0.254
+     - 1.649
+     - 0.132
+   * - ss, -40 C
+     - 0.553
+     - 0.434
+     - 1.124
+     - 0.660
+     - 0.892
+     - 0.245
+     - 1.642
+     - 0.128
+   * - ff, 125 C
+     - 0.819
+     - 0.676
+     - 1.252
+     - 0.517
+     - 0.842
+     - 0.341
+     - 1.589
+     - 0.233
 
 Dump clamp
 ----------
@@ -359,7 +518,7 @@ The dump node carries only the difference of the up and down currents. xclamp_p 
 Results after extraction
 ------------------------
 
-`signoff run signoff/chargepump.toml` judged the extracted block at the five corners and over 30 Monte Carlo samples at tt (the run at commit f4044c5, which dropped these rows from signoff/pending).
+`signoff run signoff/chargepump.toml` judged the extracted block of the netlists from the tables at the five corners and over 30 Monte Carlo samples at tt. The run was made in the working tree of commit 94e5edf (the netlists and layout of that commit) on 8 cores. Its spec stage took 1538 s, where the hand design's took 577 s on the same machine.
 
 .. list-table::
    :header-rows: 1
@@ -371,43 +530,45 @@ Results after extraction
      - sf_hot
      - fs_cold
    * - mismatch.worst_pct (limit 3 %)
-     - 1.03
-     - 1.00
-     - 1.46
-     - 1.20
-     - 1.30
+     - 0.86
+     - 0.71
+     - 1.17
+     - 0.77
+     - 1.12
    * - mismatch.dump_v (V)
      - 0.683
      - 0.728
-     - 0.654
-     - 0.688
-     - 0.693
+     - 0.653
+     - 0.689
+     - 0.692
    * - trim.step_error_lsb (limit 0.5)
-     - 0.0022
-     - 0.0016
-     - 0.0031
-     - 0.0022
-     - 0.0035
-   * - trim.first_step_error_lsb (design 0.3)
-     - 0.0022
-     - 0.0016
      - 0.0028
-     - 0.0022
-     - 0.0030
+     - 0.0020
+     - 0.0033
+     - 0.0025
+     - 0.0032
+   * - trim.first_step_error_lsb (design 0.3)
+     - 0.0028
+     - 0.0020
+     - 0.0032
+     - 0.0025
+     - 0.0031
    * - trim.ip0_ua (design 39 at most)
-     - 37.75
-     - 38.04
-     - 37.37
-     - 38.27
-     - 37.22
+     - 37.70
+     - 38.02
+     - 37.32
+     - 38.23
+     - 37.18
    * - trim.ip7_ua
-     - 81.47
-     - 82.23
-     - 80.60
-     - 82.57
-     - 80.31
+     - 81.32
+     - 82.14
+     - 80.44
+     - 82.46
+     - 80.20
 
-The worst mismatch lies at code 7 with an output at 1.4 V at every corner. trim.monotonic is 1 at every corner. Over the 30 samples the mismatch row reads a mean plus 3 sigma of 3.93 % against 6 %.
+The worst mismatch lies at code 7 with an output at 1.4 V at every corner. trim.monotonic is 1 at every corner. Over the 30 samples the mismatch row reads a mean plus 3 sigma of 3.14 % against 6 %. The hand design of the earlier issue read 1.00 to 1.46 % at the corners and 3.93 % over the samples.
+
+The mismatch table's prediction was held against these samples by `python3 checks/mismatch_compare.py REPORT build/signoff/chargepump/spec/mismatch`, with REPORT the output of `tclsh bin/piloop netlist`. It takes the signed up/down mismatch of the outp half at code 7 and an output of 0.9 V in each sample. The 30 samples give a sigma of 0.851 % (mean -0.10 %) against the predicted 0.820 %, a ratio of 1.037. `make` runs the same comparison after every sign-off and fails past 30 %.
 
 Pulse gain
 ----------
@@ -421,16 +582,16 @@ The mismatch bench gives the pulse gain from up pulses 100 ns apart, as in lock,
      - Up source into outp
      - Down sink out of outn
    * - 0.3 ns
-     - 0.767 to 0.961
-     - 1.019 to 1.377
+     - 0.744 to 1.133
+     - 0.704 to 1.263
    * - 1 ns
-     - 0.927 to 0.990
-     - 0.995 to 1.086
+     - 0.935 to 1.018
+     - 0.923 to 1.109
    * - 3 ns
-     - 0.979 to 1.086
-     - 0.978 to 1.031
+     - 0.988 to 1.024
+     - 0.977 to 1.042
 
-The 5 % of the plan is met at no corner for 0.3 ns and at some corners only for 1 and 3 ns. The cause is the source node (s_p_up and the others). While the two cascodes of a source hand the current over, that node moves, by the split of the current between them, by the cascode's drain-induced barrier lowering when its drain moves from the dump node to the output, and, on the sinks, by the slow last tens of mV of the NMOS cascode gate, whose nfet pull-up has little overdrive at vcn. The node then settles through the conducting cascode with a time constant of its capacitance over the cascode's gm, 0.1 to 0.4 ns for the 0.2 to 0.3 pF that the extracted sources, cascodes and wiring give it, and the charge of that settling is still arriving at 0.25 to 0.35 ns. The deviation falls with the node capacitance, so smaller sources would help, but the sources are sized by matching and headroom. A separate study, whose scripts are not committed, ran more than 40 size sets of drivers, logic, cascodes, rails and reservoirs on the schematic with junction areas added. The sizes drawn here are the best of them that keeps the 2 um sources, and on that schematic they moved the 1 ns figures from 0.87 to 1.03 to 0.94 to 1.07. A set with 0.5 um sources came to 0.92 to 1.18 at 0.3 ns. Its sources have an eighth of the area, and the estimate of the Matching section then gives a Monte Carlo figure of about 8 %, over the row's 6 %, so it was not drawn. That set was not simulated in Monte Carlo.
+The 5 % of the plan is met at no corner for 0.3 ns, at some corners for 1 ns, and for 3 ns everywhere but one sink figure of 1.042. The hand design of the earlier issue read 0.767 to 1.377 at 0.3 ns, 0.927 to 1.086 at 1 ns and 0.978 to 1.086 at 3 ns. The cascodes from the tables are three and four and a half times wider, and the drivers and rails were not resized with them. The cause is the source node (s_p_up and the others). While the two cascodes of a source hand the current over, that node moves, by the split of the current between them, by the cascode's drain-induced barrier lowering when its drain moves from the dump node to the output, and, on the sinks, by the slow last tens of mV of the NMOS cascode gate, whose nfet pull-up has little overdrive at vcn. The node then settles through the conducting cascode with a time constant of its capacitance over the cascode's gm, 0.1 to 0.4 ns for the 0.2 to 0.3 pF that the extracted sources, cascodes and wiring give it, and the charge of that settling is still arriving at 0.25 to 0.35 ns. The deviation falls with the node capacitance, so smaller sources would help, but the sources are sized by matching and headroom. A separate study, whose scripts are not committed, ran more than 40 size sets of drivers, logic, cascodes, rails and reservoirs on the schematic with junction areas added. The sizes drawn here are the best of them that keeps the 2 um sources, and on that schematic they moved the 1 ns figures from 0.87 to 1.03 to 0.94 to 1.07. A set with 0.5 um sources came to 0.92 to 1.18 at 0.3 ns. Its sources have an eighth of the area, and the estimate of the Matching section then gives a Monte Carlo figure of about 8 %, over the row's 6 %, so it was not drawn. That set was not simulated in Monte Carlo.
 
 Steering against a series switch
 --------------------------------
@@ -465,7 +626,7 @@ Layout and area
 
 layout/cp_core.tcl and layout/cp_bias.tcl draw the two cells in Magic Tcl, and layout/chargepump.tcl places them and labels every port of the Ports table on metal. layout/devices.tcl reads the device sizes from the netlists, so the layout follows them, and layout/rows.tcl paints each transistor's diffusion, poly, contacts and wells itself. Magic's sky130 device generators are not used, which is a departure from the wording of Piloop architecture, section Layout. Nothing is copied from the kit's cell libraries. The devices stand in rows with metal 2 channels between them and metal 3 risers. The source arrays of both halves share one common-centroid array each for the up sources and the down sinks, the output cascodes stand in common-centroid pair rows, and every array has a dummy row above and below and a dummy column at each end. A p+ ring tied to vss encloses the pump core and an n-well ring tied to vdd encloses its PMOS rows.
 
-`make layout` writes build/layout/areas.txt. Each region's area is the sum of the boxes of its rows' devices. The channels, the row ends and the space left in rows are counted apart, and the pump core is the whole of cp_core less the dump clamp. The figures below are from the build of commit 4b5ba9f, whose layout is that of f4044c5. signoff reads the whole block as 44,707 um2 (its own box, which includes the labels), against the 50,000 of the stretch row.
+`make layout` writes build/layout/areas.txt. Each region's area is the sum of the boxes of its rows' devices. The channels, the row ends and the space left in rows are counted apart, and the pump core is the whole of cp_core less the dump clamp. The figures below are from the build of the netlists of commit 94e5edf. signoff reads the whole block as 58,587 um2 (its own box, which includes the labels), over the 50,000 of the stretch row. The hand design of the earlier issue read 44,707 um2.
 
 .. list-table::
    :header-rows: 1
@@ -474,16 +635,16 @@ layout/cp_core.tcl and layout/cp_bias.tcl draw the two cells in Magic Tcl, and l
      - Drawn (um2)
      - Budget (um2)
    * - Pump core (cp_core less the clamp)
-     - 22,925: source arrays 6,571, output-cascode arrays 1,194, dump cascodes 686, drivers 703, logic 1,521, reservoirs 1,555, guard rings 428, channels and edges 10,267
+     - 35,464: source arrays 8,604, output-cascode arrays 3,818, dump cascodes 2,328, drivers 663, logic 1,521, reservoirs 1,555, guard rings 566, channels and edges 16,409
      - 9,500
    * - Dump clamp
      - 41
      - 500
    * - Bias and trim (cp_bias)
-     - 11,260: devices 3,811, guard rings 307, channels and edges 7,142
+     - 11,601: devices 3,936, guard rings 324, channels and edges 7,341
      - 2,000
    * - Whole block, pump only
-     - 44,632 (areas.txt), 44,707 (signoff)
+     - 58,501 (areas.txt), 58,587 (signoff)
      - about 46,500 with CMFB, sense resistors and filter
 
-The pump core is 2.4 times its budget and the bias and trim cell 5.6 times. Half of each is routing channels and row ends: every device has its own pins on metal 2, and the rows keep the widths of their widest members. The budget of Piloop architecture, section Layout, leaves 33,500 um2 for the CMFB, the sense resistors and the filter, so with the pump as drawn the block would come to about 78,000 um2, over the stretch row's 50,000. The area row passes now only because those parts are not built yet. Shrinking the pump means sharing channels between rows, abutting devices with common diffusion, and cp_bias drawn as one interleaved array rather than rows. None of that was tried in this change.
+The pump core is 3.7 times its budget and the bias and trim cell 5.8 times. About half of each is routing channels and row ends: every device has its own pins on metal 2, and the rows keep the widths of their widest members. The wider cascodes and sinks that the tables ask for added about 12,500 um2 to the pump core. The budget of Piloop architecture, section Layout, leaves 33,500 um2 for the CMFB, the sense resistors and the filter, so with the pump as drawn the block would come to about 92,000 um2. Shrinking the pump means sharing channels between rows, abutting devices with common diffusion, and cp_bias drawn as one interleaved array rather than rows. None of that was tried in this change.

@@ -426,28 +426,36 @@ proc piloop::pump::run {spec} {
         dict set mismatch $code [mismatch $stack_sizes $code]
     }
     dict create inputs $inputs stacks $stack_sizes sizes $sizes headroom $headroom \
-        mismatch $mismatch rows [device_rows $sizes]
+        mismatch $mismatch rows [device_rows $sizes $inputs]
 }
 
-# report rows of the current-carrying devices, each at its worst corner
-proc piloop::pump::device_rows {sizes} {
+# report rows of the current-carrying devices, each at its worst corner; headroom is
+# the budget less the edge for stack devices, the gate voltage less the edge for the
+# mirror, whose drains sit at or above their gates
+proc piloop::pump::device_rows {sizes inputs} {
     variable ratio
     variable mirror_unit
     set current7 [ip 7]
+    set diode [expr {$current7 / $ratio}]
     set rows {}
-    foreach {cell name current} [list \
-            cp_core xsrc_p_up $current7 cp_core xsrc_p_dn $current7 \
-            cp_core xcas_p_up_out $current7 cp_core xcas_p_dn_out $current7 \
-            cp_bias xpump_p [expr {$current7 / $ratio}] cp_bias xpump_p_cas [expr {$current7 / $ratio}] \
-            cp_bias xpump_n [expr {$current7 / $ratio}] cp_bias xpump_n_cas [expr {$current7 / $ratio}] \
-            cp_bias xibias [expr {4 * $mirror_unit}] cp_bias xleg_trim0 $mirror_unit] {
+    foreach {cell name current budget} [list \
+            cp_core xsrc_p_up $current7 source_edge cp_core xsrc_p_dn $current7 sink_edge \
+            cp_core xcas_p_up_out $current7 cascode_edge cp_core xcas_p_dn_out $current7 sink_cascode_edge \
+            cp_bias xpump_p $diode source_edge cp_bias xpump_p_cas $diode cascode_edge \
+            cp_bias xpump_n $diode sink_edge cp_bias xpump_n_cas $diode sink_cascode_edge \
+            cp_bias xibias [expr {4 * $mirror_unit}] {} cp_bias xleg_trim0 $mirror_unit {}] {
         lassign [dict get $sizes $cell $name] device w l m
         set width [expr {$w * $m}]
         lassign [worst_edge $device $l $current $width] corner edge
         lassign $corner process temp
         set row [point $device $process $temp $l $current $width]
+        if {$budget eq {}} {
+            set headroom [expr {[dict get $row vgs] - $edge}]
+        } else {
+            set headroom [expr {[dict get $inputs $budget] - $edge}]
+        }
         lappend rows [dict create name $name device $device w $w l $l m $m current $current \
-            corner $corner gm_id [dict get $row gm_id] vgs [dict get $row vgs] edge $edge]
+            corner $corner gm_id [dict get $row gm_id] vgs [dict get $row vgs] edge $edge headroom $headroom]
     }
     return $rows
 }
@@ -475,13 +483,13 @@ proc piloop::pump::report {result} {
     set lines {}
     lappend lines "Pump sizing at code 7 (Ip [format %.4g [ip 7]] uA) from the device tables"
     lappend lines ""
-    lappend lines [format "%-15s %-10s %6s %5s %4s %8s %-10s %6s %6s %6s" \
-        device type W L m "I (uA)" corner gm/Id vgs edge]
+    lappend lines [format "%-15s %-10s %6s %5s %4s %8s %-10s %6s %6s %6s %8s" \
+        device type W L m "I (uA)" corner gm/Id vgs edge headroom]
     foreach row [dict get $result rows] {
         dict with row {
-            lappend lines [format "%-15s %-10s %6s %5s %4d %8.4g %-10s %6.4g %6.4g %6.4g" \
+            lappend lines [format "%-15s %-10s %6s %5s %4d %8.4g %-10s %6.4g %6.4g %6.4g %8.4g" \
                 $name $device [number $w] [number $l] $m $current "[lindex $corner 0] [lindex $corner 1]" \
-                $gm_id $vgs $edge]
+                $gm_id $vgs $edge $headroom]
         }
     }
     lappend lines ""

@@ -104,6 +104,8 @@ def test_up_source_current_is_ip(simulated):
 
 
 def test_hand_edge_against_the_swept_edge(simulated):
+    print(f"hand {hand_edge()[0]:.4f} V, swept {simulated['edge']:.4f} V, vdsat {simulated['vdsat']:.4f} V, "
+          f"source at {simulated['drain']:.4f} V carrying {simulated['current'] * 1e6:.4g} uA")
     assert hand_edge()[0] == pytest.approx(simulated["edge"], rel=0.2)
 
 

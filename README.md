@@ -6,18 +6,23 @@ Piloop sizes the charge-pump loop of an integer-N synthesizer for a 400 to 600 M
 
 Two commands do all the set-up on a fresh machine:
 
-    make        # sizes the default design and runs sign-off
+    make        # sizes the default design, rebuilds the tables and netlists, runs sign-off
     make test   # runs the tcltest and pytest suites, last line "N passed, N failed"
 
-Both install the Python packages they need (numpy, scipy, sympy, pytest) where they are missing, into python3 where pip may install there and otherwise into a virtual environment in build/venv. They need tclsh, python3, ngspice, Magic, netgen, KLayout, the SKY130 PDK under `$PDK_ROOT` and the sign-off command `signoff`, and stop with a message that names whichever is missing. `make layout` alone builds the GDS of every cell into build/layout/.
+Both install the Python packages they need (numpy, scipy, sympy, pytest) where they are missing, into python3 where pip may install there and otherwise into a virtual environment in build/venv. They need tclsh with tcllib, python3, ngspice, Magic, netgen, KLayout, the SKY130 PDK under `$PDK_ROOT` and the sign-off command `signoff`, and stop with a message that names whichever is missing. `make layout` alone builds the GDS of every cell into build/layout/.
 
     bin/piloop size [SPEC]
 
 sizes the loop of a SPEC, a Tcl file of `set` lines in SI units, and prints one table of the sized and the device-mapped figures. Without an argument it sizes examples/fsk_transmitter.tcl. A SPEC that fails an input check or gives an unstable or poorly damped discrete-time loop is refused with a message that names the input, exit status 1 and nothing on stdout. doc/loop.rst describes the equations, the inputs and the refusals.
 
+    bin/piloop tables [--out DIR] [--jobs N] [--mismatch]
+    bin/piloop netlist [SPEC] [--out DIR] [--tables DIR]
+
+`tables` writes the device tables of nfet_01v8 and pfet_01v8 per process into tables/, and with --mismatch the mismatch table at tt. `netlist` sizes the pump from them and writes the netlists and the sizes file into netlists/. `make` writes both into build/, and sign-off compares them with the committed copies.
+
 ## The block
 
-`chargepump` is drawn from hand-sized SPICE netlists in netlists/ (cp_core, cp_bias and the top cell) and Magic Tcl generators in layout/, which take every device's size from the netlist. The benches in benches/ are ngspice decks with Python post scripts. doc/sizing.rst is the sizing manual and doc/design_review.rst the project's review table.
+`chargepump` is drawn from the SPICE netlists in netlists/ (cp_core, cp_bias and the top cell), written by `bin/piloop netlist` from templates/, and Magic Tcl generators in layout/, which take every device's size from netlists/sizes.txt. The benches in benches/ are ngspice decks with Python post scripts. doc/sizing.rst is the sizing manual and doc/design_review.rst the project's review table.
 
 ## Sign-off
 
