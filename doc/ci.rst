@@ -3,8 +3,18 @@ CI and bench times
 
 CI runs `bash .ci/run` from a clean clone. The script installs the apt packages it uses, checks that PDK_ROOT, ngspice, magic, netgen, klayout and signoff are there, runs `make test`, and then `make`, which writes the loop sizing, builds the netlists and layouts from source and runs `signoff run signoff/chargepump.toml` whole. It prints signoff/pending on the way out and fails when signoff fails. Piloop architecture, section Sign-off and CI, gives CI 60 minutes on a 2-core machine, and DR-9 of the design review asks for every bench to be timed on the extracted netlist on two cores before it joins CI.
 
-Bench runs on two cores
------------------------
+Tables and netlists
+-------------------
+
+`make` writes the device tables and the mismatch table into build/tables and the netlists into build/netlists before sign-off, and signoff compares them with the committed copies ([[rebuilt]] in signoff/chargepump.toml). A whole `taskset -c 0,1 tclsh bin/piloop tables --out build/tables/timing` took 93.0, 92.0 and 99.7 s in three runs on an otherwise idle 8-core machine on 24 December 2026, a median of 93.0 s. The same command with --mismatch took 162.3 s in one run, so the mismatch table adds about 70 s. That is under five minutes, so `make` regenerates it with the device tables. `tclsh bin/piloop netlist` takes about 1 s.
+
+Bench runs on two cores after the netlists from the tables
+-----------------------------------------------------------
+
+The netlists from the device tables have wider cascodes and sinks, and their extracted block has 1,551 transistor instances against 897, so every bench is slower. The decks that signoff wrote for the netlists of commit 94e5edf were run alone in their own folders with `taskset -c 0,1 ngspice -b run.sp` on the same idle machine, after the table runs above. The mismatch bench at tt took 139.3 s and the trim bench at tt 89.5 s, against 81.1 and 43.5 s for the hand design below and the plan's lines of 20 and 15 s. The whole spec stage of signoff took 1538 s on 8 cores against 577 s for the hand design, and the fault entry 655 s against 173 s. A whole CI run on two cores was not made for these netlists. Scaling the two-core stages of the hand design's run below (spec 2740 s, faults 570 s) by the ratios on 8 cores gives about 7,300 s and 2,200 s, or close to 2.8 h for the whole run, almost three times the plan's 60 minutes. This is an estimate, not a measurement.
+
+Bench runs on two cores for the hand design
+-------------------------------------------
 
 Each run below is one ngspice run of the deck that signoff wrote for commit f4044c5 (run.sp and the extracted cells.spice in build/signoff/chargepump/spec/BENCH/RUN), copied to its own folder and run alone with `taskset -c 0,1 ngspice -b run.sp` on an otherwise idle 8-core machine. build/timing/run.sh, which is not committed, made the runs one after the other on 24 December 2026. Each run is one ngspice thread.
 
