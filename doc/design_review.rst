@@ -59,7 +59,7 @@ Findings of the first review
      - moderate
      - Monte Carlo at 30 samples and the fault entries overran the CI budget.
      - Every bench timed on the extracted netlist on two cores before it joins CI. Budget rebuilt with eight faults and 5 min of margin.
-     - doc/ci.rst gives the time of every bench on the extracted netlist on two cores. The mismatch bench takes 72 to 81 s a corner against its 20 s line and the trim bench 34 to 44 s against 15 s, both over.
+     - doc/ci.rst gives the time of every bench on the extracted netlist on two cores. For the hand design the mismatch bench took 72 to 81 s a corner against its 20 s line and the trim bench 34 to 44 s against 15 s. With the netlists from the device tables they take 139 and 90 s at tt, so both stay over their lines and CI on two cores is estimated at close to 2.8 h.
    * - DR-10
      - moderate
      - The MiM array with its dummy ring and the PMOS sources need more area than budgeted.
