@@ -54,4 +54,4 @@ Whole CI run
 
 The stop check of this project ran CI on commit f4044c5 and reported it passing in 851 s; that machine's core count was not recorded.
 
-A whole `bash .ci/run` from a clean clone of commit d3c5233 with an empty HOME, run as `env -i HOME=/tmp/emptyhome PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin PDK_ROOT=/opt/pdk taskset -c 0,1 bash .ci/run` on an otherwise idle machine, exited 0 after 3395 s (56.6 min), under the 60 minute line of Piloop architecture, section Sign-off and CI. Of that, `make test` reported 203 passed, 3 failed (the three cases listed in tests/misses); signoff took drc 42 s, lvs 8 s, pex 8 s, the spec rows 2740 s (5 of 16 judged, the others pending rows of later issues) and the fault 570 s, and ended in SIGNOFF OPEN. The margin under the line is 3.4 minutes, and every later bench adds to it, so the bench times above have to come down before the CMFB and loop benches land.
+A whole `bash .ci/run` from a clean clone of commit d3c5233, run under `env -i` with an empty HOME, the system PATH and PDK_ROOT only, and pinned to two cores with `taskset -c 0,1` on an otherwise idle machine, exited 0 after 3395 s (56.6 min), under the 60 minute line of Piloop architecture, section Sign-off and CI. Of that, `make test` reported 203 passed, 3 failed (the three cases listed in tests/misses); signoff took drc 42 s, lvs 8 s, pex 8 s, the spec rows 2740 s (5 of 16 judged, the others pending rows of later issues) and the fault 570 s, and ended in SIGNOFF OPEN. The margin under the line is 3.4 minutes, and every later bench adds to it, so the bench times above have to come down before the CMFB and loop benches land.

@@ -295,6 +295,8 @@ piloop/tables.tcl looks up a device, process, temperature and length at a given 
 
 The tables are taken at a finger width of 10 um, the width of the up sources. The other sized devices use fingers of 8 um (sinks), 3 um (PMOS cascodes), 2 um (NMOS cascodes) and 4 um (mirror units), which fall in other model bins, so their figures carry the difference between bins. That difference was not measured.
 
+The tables were held against an operating point of the pump's schematic at ss, 125 C and code 7, with up held high and both outputs at 0.9 V (`python3 -m pytest -rP tests/test_sizing_ngspice.py`). At the up source's current density of 0.2734 uA/um the tables give a gate voltage of 1.0027 V against 1.0039 V, gm/Id 10.52 against 10.39 /V, and a saturation edge of 0.1486 V against 0.1500 V from a drain sweep of the source alone. At the operating gate voltage they give 83.09 uA against 82.03 uA. The test holds the voltages to 10 mV and the rest to 5 %. The source sits at 0.218 V, where the tables are taken at 0.3 V.
+
 Mismatch table
 --------------
 
@@ -302,7 +304,7 @@ Mismatch table
 
 The kit divides its Vth mismatch by the square root of its own mult parameter, which m= leaves at 1. The extracted netlist lists every finger as its own instance with its own draw, so the pair devices carry mult = m to average alike. A Monte Carlo run of the schematic netlists, whose sources are single instances with m =, reads about sqrt(m) times too wide. The rows of the specification are judged on the extracted netlist.
 
-A lookup interpolates A = sigma x sqrt(W L) linearly in ln W, ln L and ln Id/W and divides by sqrt(W L). A point outside the grid is refused with its bounds. At one point the table was held against the kit's Vth mismatch alone (sw_mm_vth0 = 5.856 mV um for pfet_01v8 and 3.356 mV um for nfet_01v8), sigma = 100 x gm/Id x sqrt(2) x sw_mm_vth0 / sqrt(W L), with gm/Id from an operating point. For one finger of 10 x 2 um at 0.2 uA/um the nfet gives 2.22 % by hand and 2.44 % in the table, and the pfet 2.59 % by hand and 2.50 % in the table. A separate run of 1000 pairs gave 2.26 % and 2.67 %. The mobility and oxide terms of the kit's mismatch are commented out in models_fet.spice, so the Vth term is the whole of it.
+A lookup interpolates A = sigma x sqrt(W L) linearly in ln W, ln L and ln Id/W and divides by sqrt(W L). A point outside the grid is refused with its bounds. At one point the table was held against the kit's Vth mismatch alone (sw_mm_vth0 = 5.856 mV um for pfet_01v8 and 3.356 mV um for nfet_01v8), sigma = 100 x gm/Id x sqrt(2) x sw_mm_vth0 / sqrt(W L), with gm/Id from an operating point. For one finger of 10 x 2 um at 0.2 uA/um the formula gives 2.22 % for the nfet and 2.59 % for the pfet (gm/Id of 20.87 and 13.96 /V), against 2.44 % and 2.50 % in the table. A run of 1000 pairs of the same deck, made with a driver script under build/ that is not committed, gave 2.26 % and 2.67 %. The mobility and oxide terms of the kit's mismatch are commented out in models_fet.spice, so the Vth term is the whole of it.
 
 Headroom and the saturation edge
 --------------------------------
@@ -380,7 +382,7 @@ Each output carries two feedthrough dummies, half an output cascode each, with s
 Bias rails
 ----------
 
-vcp comes from a triode pfet under a replica of the PMOS cascode (xvcp_tri, xvcp_rep). The replica holds about the cascode's gate-source voltage, and the triode device adds a drop that sets the drain-source voltage of the up sources. The replica's width hardly moves that voltage (8.25 to 24 um changed it by 6 mV at ss and 125 C), so the triode device sets it. With the sizes from the tables the hand design's triode devices (1.8 um and 1.4 um) left the up sources at 0.30 V at ss and 125 C, which starves the cascode at an output of 1.4 V. They were widened to 3.8 and 1.85 um, which puts both sources near 0.22 V there. Operating points of the schematic at outputs of 0.9 V, run for triode widths of 1.8 to 5 um (scripts under /tmp, not committed), gave that choice. At ss and 125 C this leaves the up source 71 mV above its edge and its cascode, at an output of 1.4 V, 32 mV above its own. The up sources now sit at 0.149 to 0.219 V over the five corners and ss -40 C and ff 125 C, against a table edge of 0.118 to 0.148 V. The sinks sit at 0.128 to 0.233 V against 0.087 to 0.117 V. The triode devices are held in piloop/pump.tcl, because the tables hold no triode currents. vcn is made the same way for the NMOS cascodes. The off rails are an NMOS diode above vcp and below vcn, 0.49 to 0.72 V past the on rails. Every cascode transition moves the charge of one cascode gate from the off rail to the on rail, so the level-shift branches carry 20 uA, and each rail has a MOS reservoir in cp_core. The replica branches carry 7.5 uA, the difference of the 27.5 uA sink and the level-shift current. The rails below were printed by `python3 checks/clamp_range.py --rails` (volts, code 7, pump idle, outputs at 0.9 V).
+vcp comes from a triode pfet under a replica of the PMOS cascode (xvcp_tri, xvcp_rep). The replica holds about the cascode's gate-source voltage, and the triode device adds a drop that sets the drain-source voltage of the up sources. The replica's width hardly moves that voltage (8.25 to 24 um changed it by 6 mV at ss and 125 C), so the triode device sets it. With the sizes from the tables the hand design's triode devices (1.8 um and 1.4 um) left the up sources at 0.30 V at ss and 125 C, which starves the cascode at an output of 1.4 V. They were widened to 3.8 and 1.85 um, which puts both sources near 0.22 V there. Operating points of the schematic at outputs of 0.9 V, run for triode widths of 1.8 to 5 um, made with scripts outside the project that are not committed, gave that choice. At ss and 125 C this leaves the up source 71 mV above its edge and its cascode, at an output of 1.4 V, 32 mV above its own. The up sources now sit at 0.149 to 0.219 V over the five corners and ss -40 C and ff 125 C, against a table edge of 0.118 to 0.148 V. The sinks sit at 0.128 to 0.233 V against 0.087 to 0.117 V. The triode devices are held in piloop/pump.tcl, because the tables hold no triode currents. vcn is made the same way for the NMOS cascodes. The off rails are an NMOS diode above vcp and below vcn, 0.49 to 0.72 V past the on rails. Every cascode transition moves the charge of one cascode gate from the off rail to the on rail, so the level-shift branches carry 20 uA, and each rail has a MOS reservoir in cp_core. The replica branches carry 7.5 uA, the difference of the 27.5 uA sink and the level-shift current. The rails below were printed by `python3 checks/clamp_range.py --rails` (volts, code 7, pump idle, outputs at 0.9 V).
 
 .. list-table::
    :header-rows: 1

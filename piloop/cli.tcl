@@ -6,6 +6,29 @@ proc piloop::cli::default_spec {} {
     file join [file dirname $::piloop::home] examples fsk_transmitter.tcl
 }
 
+# options with a value, flags and at most one plain argument into a dict, or a usage error
+proc piloop::cli::options {arguments valued flags {plain {}}} {
+    set result [dict create]
+    foreach flag $flags {
+        dict set result $flag 0
+    }
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments word]
+        set name [string range $word 2 end]
+        if {[string match --* $word] && $name in $valued && [llength $arguments]} {
+            set arguments [lassign $arguments value]
+            dict set result $name $value
+        } elseif {[string match --* $word] && $name in $flags} {
+            dict set result $name 1
+        } elseif {$plain ne {} && ![string match -* $word] && ![dict exists $result $plain]} {
+            dict set result $plain $word
+        } else {
+            return -code error -errorcode {PILOOP USAGE} "usage"
+        }
+    }
+    return $result
+}
+
 # exit status: 0 sized, 1 refused, 2 usage
 proc piloop::cli::main {arguments} {
     variable usage
@@ -35,30 +58,13 @@ proc piloop::cli::main {arguments} {
         }
         tables {
             set tables_usage "usage: piloop tables \[--out DIR\] \[--jobs N\] \[--mismatch\]"
+            if {[catch {options [lrange $arguments 1 end] {out jobs} {mismatch}} given]} {
+                puts stderr $tables_usage
+                return 2
+            }
             set out [file join [file dirname $::piloop::home] tables]
             set jobs {}
-            set mismatch 0
-            set rest [lrange $arguments 1 end]
-            while {[llength $rest]} {
-                set rest [lassign $rest option]
-                switch -- $option {
-                    --out - --jobs {
-                        if {![llength $rest]} {
-                            puts stderr $tables_usage
-                            return 2
-                        }
-                        set rest [lassign $rest value]
-                        set [string range $option 2 end] $value
-                    }
-                    --mismatch {
-                        set mismatch 1
-                    }
-                    default {
-                        puts stderr $tables_usage
-                        return 2
-                    }
-                }
-            }
+            dict with given {}
             if {$jobs eq {}} {
                 set jobs [exec nproc]
             }
@@ -89,35 +95,15 @@ proc piloop::cli::main {arguments} {
         }
         netlist {
             set netlist_usage "usage: piloop netlist \[SPEC\] \[--out DIR\] \[--tables DIR\]"
+            if {[catch {options [lrange $arguments 1 end] {out tables} {} path} given]} {
+                puts stderr $netlist_usage
+                return 2
+            }
             set root [file dirname $::piloop::home]
             set out [file join $root netlists]
             set tables [file join $root tables]
             set path {}
-            set rest [lrange $arguments 1 end]
-            while {[llength $rest]} {
-                set rest [lassign $rest word]
-                switch -glob -- $word {
-                    --out - --tables {
-                        if {![llength $rest]} {
-                            puts stderr $netlist_usage
-                            return 2
-                        }
-                        set rest [lassign $rest value]
-                        set [string range $word 2 end] $value
-                    }
-                    -* {
-                        puts stderr $netlist_usage
-                        return 2
-                    }
-                    default {
-                        if {$path ne {}} {
-                            puts stderr $netlist_usage
-                            return 2
-                        }
-                        set path $word
-                    }
-                }
-            }
+            dict with given {}
             if {$path eq {}} {
                 set path [default_spec]
                 set name examples/fsk_transmitter.tcl

@@ -170,72 +170,6 @@ proc piloop::mismatch::read_raw {path} {
     return $result
 }
 
-# ngspice pipes, at most jobs at a time, each in its own folder
-proc piloop::mismatch::run_decks {folders jobs} {
-    variable running [dict create]
-    variable finished {}
-    set queue $folders
-    set results [dict create]
-    set stop 0
-    while {[dict size $running] || ([llength $queue] && !$stop)} {
-        while {!$stop && [llength $queue] && [dict size $running] < $jobs} {
-            start [lindex $queue 0]
-            set queue [lrange $queue 1 end]
-        }
-        vwait [namespace current]::finished
-        foreach entry $finished {
-            lassign $entry folder status
-            dict set results $folder $status
-            if {$status ne "0"} {
-                set stop 1
-            }
-        }
-        set finished {}
-    }
-    return $results
-}
-
-proc piloop::mismatch::start {folder} {
-    variable running
-    set here [pwd]
-    cd $folder
-    try {
-        set channel [open "|ngspice -b run.sp 2>@1" r]
-    } finally {
-        cd $here
-    }
-    fconfigure $channel -blocking 0
-    set log [open [file join $folder run.log] w]
-    dict set running $channel [list $folder $log]
-    fileevent $channel readable [list [namespace current]::drain $channel]
-}
-
-proc piloop::mismatch::drain {channel} {
-    variable running
-    variable finished
-    lassign [dict get $running $channel] folder log
-    puts -nonewline $log [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-
-    # a blocking close is the only one that reports the exit status
-    fileevent $channel readable {}
-    fconfigure $channel -blocking 1
-    set status 0
-    if {[catch {close $channel} message options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            set status "exit status [lindex $code 2]"
-        } else {
-            set status $message
-        }
-    }
-    close $log
-    dict unset running $channel
-    lappend finished [list $folder $status]
-}
-
 # sample standard deviation of the relative pair differences, in %
 proc piloop::mismatch::spread {differences} {
     set count [llength $differences]
@@ -319,18 +253,14 @@ proc piloop::mismatch::generate {out jobs} {
         lappend folders $folder
     }
 
-    set statuses [run_decks $folders $jobs]
-
     # every deck checked before any result is used
     set points [points]
     set expected [expr {2 * $pairs * [llength $points]}]
-    set currents {}
-    foreach folder $folders {
-        if {![dict exists $statuses $folder]} {
-            fail [file tail $folder] "not run, because an earlier deck failed"
-        }
-        lappend currents [deck_result $folder [dict get $statuses $folder] $expected]
-    }
+    variable collected [dict create]
+    piloop::tables::run_decks $folders $jobs [list apply {{expected folder status} {
+        dict set ::piloop::mismatch::collected $folder [piloop::mismatch::deck_result $folder $status $expected]
+    }} $expected]
+    set currents [lmap folder $folders {dict get $collected $folder}]
 
     # rows
     set rows {}

@@ -1,12 +1,8 @@
 namespace eval piloop::pump {
-    variable processes {tt ss ff sf fs}
-    variable temperatures {-40 27 125}
-
     # currents in uA, widths and lengths in um
     variable ip_unit 6.25
     variable mirror_unit 2.5
     variable codes {0 7}
-    variable vdd 1.8
 
     # a source carries 5/2 of its pump bias diode, so finger counts step by 5
     variable ratio 2.5
@@ -101,12 +97,11 @@ proc piloop::pump::ip {code} {
     expr {(6 + $code) * $ip_unit}
 }
 
+# every process and temperature of the device tables
 proc piloop::pump::corners {} {
-    variable processes
-    variable temperatures
     set result {}
-    foreach process $processes {
-        foreach temp $temperatures {
+    foreach process $::piloop::tables::processes {
+        foreach temp $::piloop::tables::temperatures {
             lappend result [list $process $temp]
         }
     }
@@ -363,7 +358,6 @@ proc piloop::pump::number {value} {
 }
 
 proc piloop::pump::render {cell sizes header} {
-    variable home
     set path [file join [file dirname $::piloop::home] templates $cell.spice.tcl]
     if {![file exists $path]} {
         error "netlist template $path is missing"

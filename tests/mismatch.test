@@ -96,8 +96,32 @@ test kit-1 {a missing kit is refused by name and path} -setup {
     file delete -force $out
 } -result {{PILOOP REFUSED} 1 {}}
 
-# finished decks, put together from a log and a raw file
-set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] piloop_mismatch_[pid]]
+# finished decks, put together from a log and an ascii raw file of the operating point
+set scratch [file join [tcltest::temporaryDirectory] piloop_mismatch_[pid]]
+
+# raw text with the named currents and the values given, fewer values than names for a truncated file
+proc raw_text {names values} {
+    set lines [list "Title: * current mismatch of device pairs for piloop tables --mismatch, seed 1" \
+        "Plotname: Operating Point" "Flags: real" "No. Variables: [llength $names]" "No. Points: 1" "Variables:"]
+    set index 0
+    foreach name $names {
+        lappend lines "\t$index\t$name\tcurrent"
+        incr index
+    }
+    lappend lines "Values:"
+    set lead " 0"
+    foreach value $values {
+        lappend lines "$lead\t$value"
+        set lead ""
+    }
+    join $lines \n
+}
+set four {i(va0) i(vb0) i(va1) i(vb1)}
+set raws [dict create \
+    four [raw_text $four {4.500937613519107e-07 4.514177531778074e-07 4.685121805583781e-07 4.677586791304589e-07}] \
+    three [raw_text [lrange $four 0 2] {4.500937613519107e-07 4.514177531778074e-07 4.685121805583781e-07}] \
+    truncated [raw_text $four {4.500937613519107e-07 4.514177531778074e-07 4.685121805583781e-07}] \
+    negative [raw_text $four {4.500937613519107e-07 4.514177531778074e-07 -4.685121805583781e-07 4.677586791304589e-07}]]
 
 proc deck_with {log raw} {
     set folder [file join $::scratch mismatch_deck]
@@ -107,7 +131,9 @@ proc deck_with {log raw} {
         file copy [file join $::cases $log] [file join $folder run.log]
     }
     if {$raw ne {}} {
-        file copy [file join $::cases $raw] [file join $folder mismatch.raw]
+        set channel [open [file join $folder mismatch.raw] w]
+        puts $channel [dict get $::raws $raw]
+        close $channel
     }
     return $folder
 }
@@ -120,20 +146,20 @@ proc deck_or_failure {status log raw} {
     return [dict size $message]
 }
 
-test deck-1 {a clean deck gives its currents} {deck_or_failure 0 clean_log.txt four.raw} 4
-test deck-2 {a nonzero exit fails} {deck_or_failure {exit status 1} clean_log.txt four.raw} \
+test deck-1 {a clean deck gives its currents} {deck_or_failure 0 clean_log.txt four} 4
+test deck-2 {a nonzero exit fails} {deck_or_failure {exit status 1} clean_log.txt four} \
     {{PILOOP FAILED} {mismatch deck mismatch_deck: ngspice ended with exit status 1, see DECK/run.log}}
-test deck-3 {an error line in the log fails} {deck_or_failure 0 error_log.txt four.raw} \
+test deck-3 {an error line in the log fails} {deck_or_failure 0 error_log.txt four} \
     {{PILOOP FAILED} {mismatch deck mismatch_deck: run.log line 7: Error: no such vector i(va7)}}
 test deck-4 {a missing output fails} {deck_or_failure 0 clean_log.txt {}} \
     {{PILOOP FAILED} {mismatch deck mismatch_deck: no output, mismatch.raw is missing}}
-test deck-5 {a wrong count fails} {deck_or_failure 0 clean_log.txt three.raw} \
+test deck-5 {a wrong count fails} {deck_or_failure 0 clean_log.txt three} \
     {{PILOOP FAILED} {mismatch deck mismatch_deck: mismatch.raw holds 3 currents, 4 expected}}
-test deck-6 {a truncated output fails} {deck_or_failure 0 clean_log.txt truncated.raw} \
+test deck-6 {a truncated output fails} {deck_or_failure 0 clean_log.txt truncated} \
     {{PILOOP FAILED} {mismatch deck mismatch_deck: mismatch.raw is garbled, 4 variables but 3 values}}
-test deck-7 {a current of the wrong sign fails} {deck_or_failure 0 clean_log.txt negative.raw} \
+test deck-7 {a current of the wrong sign fails} {deck_or_failure 0 clean_log.txt negative} \
     {{PILOOP FAILED} {mismatch deck mismatch_deck: i(va1) is '-4.685121805583781e-07', not a positive current}}
-test deck-8 {a missing log fails} {deck_or_failure 0 {} four.raw} \
+test deck-8 {a missing log fails} {deck_or_failure 0 {} four} \
     {{PILOOP FAILED} {mismatch deck mismatch_deck: run.log is missing}}
 file delete -force $scratch
 

@@ -142,6 +142,9 @@ test netlist-2 {generated netlists equal the committed ones} {
 test netlist-3 {an unknown option is a usage error} {
     lindex [run_piloop netlist --nothing] 0
 } 2
+test netlist-5 {a second SPEC is a usage error} {
+    lindex [run_piloop netlist a.tcl b.tcl] 0
+} 2
 test netlist-4 {a missing tables folder is refused} {
     lassign [run_piloop netlist --tables [file join [tcltest::temporaryDirectory] none] --out [file join [tcltest::temporaryDirectory] none_out]] status out err
     list $status [string match "piloop: refused, *" $err]

@@ -1,5 +1,6 @@
 import math
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -58,7 +59,7 @@ vn outn 0 0.9
 set wr_singlescale
 set wr_vecnames
 op
-wrdata op.txt v(xdut.vbp) v(xdut.xcore.s_p_up) @m.{source}[id] @m.{source}[vdsat]
+wrdata op.txt v(xdut.vbp) v(xdut.xcore.s_p_up) @m.{source}[id] @m.{source}[vdsat] @m.{source}[gm]
 .endc
 .end
 """
@@ -95,6 +96,8 @@ wrdata sweep.txt i(vd)
         "edge": edge,
         "vdsat": columns[f"@m.{source}[vdsat]"],
         "current": columns[f"@m.{source}[id]"],
+        "gm_id": abs(columns[f"@m.{source}[gm]"] / columns[f"@m.{source}[id]"]),
+        "vgs": 1.8 - gate,
         "drain": 1.8 - op["v(xdut.xcore.s_p_up)"][0],
     }
 
@@ -115,3 +118,42 @@ def test_hand_edge_against_bsim_vdsat(simulated):
 
 def test_up_source_sits_above_its_edge(simulated):
     assert simulated["drain"] > simulated["edge"]
+
+
+# the device tables at the same point: ss, 125 C, the up source's length and current density
+def lookup(key, value):
+    root = Path(__file__).resolve().parents[1]
+    script = (f"lappend auto_path {{{root}}}\npackage require piloop\n"
+              f"puts [piloop::tables::at pfet_01v8 ss 125 {LENGTH} {key} {value}]\n")
+    result = subprocess.run(["tclsh"], input=script, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    words = result.stdout.split()
+    return {words[k]: float(words[k + 1]) if words[k + 1] != "{}" else None for k in range(0, len(words), 2)}
+
+
+def density(simulated):
+    return abs(simulated["current"]) * 1e6 / (WIDTH * FINGERS)
+
+
+def test_table_gate_voltage(simulated):
+    row = lookup("id_w", density(simulated))
+    print(f"vgs: table {row['vgs']:.4f} V, op {simulated['vgs']:.4f} V at {density(simulated):.4g} uA/um")
+    assert row["vgs"] == pytest.approx(simulated["vgs"], abs=0.010)
+
+
+def test_table_current(simulated):
+    current = lookup("vgs", simulated["vgs"])["id_w"] * WIDTH * FINGERS * 1e-6
+    print(f"current: table {current * 1e6:.4g} uA, op {abs(simulated['current']) * 1e6:.4g} uA")
+    assert current == pytest.approx(abs(simulated["current"]), rel=0.05)
+
+
+def test_table_gm_over_id(simulated):
+    row = lookup("id_w", density(simulated))
+    print(f"gm/Id: table {row['gm_id']:.4g} /V, op {simulated['gm_id']:.4g} /V")
+    assert row["gm_id"] == pytest.approx(simulated["gm_id"], rel=0.05)
+
+
+def test_table_saturation_edge(simulated):
+    row = lookup("id_w", density(simulated))
+    print(f"edge: table {row['vdsat']:.4f} V, swept {simulated['edge']:.4f} V")
+    assert row["vdsat"] == pytest.approx(simulated["edge"], abs=0.010)
