@@ -85,7 +85,7 @@ namespace eval piloop::pump {
         xvcnoff_shift {nfet_01v8 10 1 32}
     }
 
-    variable cells {cp_core cp_bias chargepump}
+    variable cells {cp_core cp_bias cp_cmfb chargepump}
 }
 
 proc piloop::pump::refuse {input message} {
@@ -371,6 +371,7 @@ proc piloop::pump::render {cell sizes header} {
         interp alias $interp header {} apply {{text} {return $text}} $header
         set table [expr {[dict exists $sizes $cell] ? [dict get $sizes $cell] : {}}]
         interp alias $interp size {} piloop::pump::size_text $cell $table
+        interp alias $interp chain {} piloop::cmfb::chain $table
         set text [interp eval $interp [list subst -nobackslashes -novariables $template]]
     } finally {
         interp delete $interp
@@ -393,7 +394,10 @@ proc piloop::pump::size_text {cell table name} {
 # sizes file for the layout generators: cell, instance, w l m
 proc piloop::pump::sizes_text {sizes header} {
     set lines [list "# [string trimleft $header {* }]"]
-    foreach cell {cp_core cp_bias} {
+    foreach cell {cp_core cp_bias cp_cmfb} {
+        if {![dict exists $sizes $cell]} {
+            continue
+        }
         foreach name [lsort [dict keys [dict get $sizes $cell]]] {
             lassign [dict get $sizes $cell $name] device w l m
             lappend lines "$cell $name $device [number $w] [number $l] $m"
@@ -409,6 +413,7 @@ proc piloop::pump::run {spec} {
     set inputs [inputs $spec]
     set stack_sizes [size_stacks $inputs]
     set sizes [sizes $stack_sizes]
+    dict set sizes cp_cmfb [piloop::cmfb::sizes $spec]
 
     set headroom [dict create]
     foreach stack {up dn} {

@@ -116,18 +116,18 @@ test sizing-9 {a garbled budget is refused} {
 } {PILOOP REFUSED}
 
 # command line
-test netlist-1 {piloop netlist writes the three netlists and the sizes file} {
+test netlist-1 {piloop netlist writes the four netlists and the sizes file} {
     set folder [file join [tcltest::temporaryDirectory] netlist_out]
     lassign [run_piloop netlist --out $folder] status out err
     set files [lsort [glob -tails -directory $folder *]]
     file delete -force $folder
     list $status $files
-} {0 {chargepump.spice cp_bias.spice cp_core.spice sizes.txt}}
+} {0 {chargepump.spice cp_bias.spice cp_cmfb.spice cp_core.spice sizes.txt}}
 test netlist-2 {generated netlists equal the committed ones} {
     set folder [file join [tcltest::temporaryDirectory] netlist_same]
     run_piloop netlist --out $folder
     set same 1
-    foreach name {chargepump.spice cp_bias.spice cp_core.spice sizes.txt} {
+    foreach name {chargepump.spice cp_bias.spice cp_cmfb.spice cp_core.spice sizes.txt} {
         set a [open [file join $folder $name]]
         set b [open [file join $root netlists $name]]
         if {[read $a] ne [read $b]} {
