@@ -50,7 +50,7 @@ netlist: tables
 
 MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS = cp_bias cp_core chargepump
+LAYOUT_CELLS = cp_bias cp_core cp_cmfb chargepump
 
 # subcells first, the top cell reads their .mag and .exits files
 layout: tools

@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from benchdata import BenchError, read_columns  # noqa: E402
 
-CELLS = ("cp_core", "cp_bias", "chargepump")
+CELLS = ("cp_core", "cp_bias", "cp_cmfb", "chargepump")
 SPICEINIT = """\
 set ngbehavior=hsa
 set ng_nomodcheck

@@ -104,3 +104,60 @@ Every case below holds for the plan as written. The benches they concern are not
      - The budget counts the sense resistors at 20 MOhm hot with low resistors, but no run applies the temperature drift to them, so hot ripple reads 0.3 to 0.5 mV low against a budget with no margin.
      - The crossing study scales the sense resistors, as well as R2, by the model card's coefficient, and runs ripple at 125 C with low resistors against 5 mV.
      - Not built yet, on the pending item piloop:study:crossings.
+
+Review of the common-mode feedback
+----------------------------------
+
+cp_cmfb departs from the form of Piloop architecture, section Common-mode feedback: a fast amplifier drives half of each output's common-mode capacitance, a driver stage with offset mirrors sets the common-mode devices, the devices rest at about 0.44 uA rather than 1 uA, and each is two 20 um devices in series (doc/sizing.rst, section Common-mode feedback). One reviewer with no part in the design reviewed the draft netlist before its layout was signed off, by reading, hand calculation and schematic runs at the five corners and over 30 mismatch samples. The rows below are the review's findings, renumbered. The draft reviewed equals the committed cp_cmfb.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Status
+   * - DR-12
+     - serious
+     - The correction range is about 2.5 uA per output, not 5 uA. With a common-mode load on both outputs, 1 uA costs 8 to 27 mV over the corners and 2.44 uA collapses the common mode (-287 to +891 mV). The common-mode devices reach triode under the cascode rails near 2.5 uA. With the up sources 3 % narrow, both switches on at code 7, the error is -97 to -272 mV.
+     - Range devices that stay off at rest beside the long matched ones, or a cascode bias of their own, and a driver transconductance near 150 uA/V per output.
+     - Open. tests/test_cm_range_ngspice.py holds the error under ±1, ±2.5 and ±5 uA loads, five of its six cases fail and are listed in tests/misses. The plan's DR-2 case is not met.
+   * - DR-13
+     - serious
+     - cm_error_mc fails: in 30 samples with mismatch on every device, 21 exceed 20 mV, the worst at -748 mV (both on, code 7, Vd = 0), because the pump's own mismatch needs more correction than DR-12 allows.
+     - As DR-12.
+     - Open, on the pending row cm_error_mc with the figure of the last sign-off.
+   * - DR-14
+     - serious
+     - Nothing sets the DC level of vb, the fast amplifier's output. A steady correction of 0.3 to 1.5 uA drives it to a rail, and the loop then runs on the driver path alone: phase margin 20 to 46 deg and undershoot 15 to 28 % after the 20 fC kick at -0.5 to -1 uA of load. Five of the 30 mismatch samples are in this state at rest. cm_ringing is judged at the corners at rest, where it holds.
+     - A DC path for vb, for example a resistor of about 200 kOhm from vb to the mirror node, with wider mirror loads so that vb rests near 0.7 V. A schematic trial of this held the margin near 100 deg at rest and the undershoot at 3 to 5 %, but not the range of DR-12.
+     - Open. Not built.
+   * - DR-15
+     - moderate
+     - Up held alone for 3 us at code 7 with the up sources 3 % narrow moves the common mode 45 to 68 mV, and one gate line falls to 0.00 to 0.07 uA and must slew back.
+     - A floor current in each gate line, and the fixes of DR-12 and DR-14.
+     - Open. No bench holds a transient of a slewing state.
+   * - DR-16
+     - moderate
+     - The quiescent current is the difference of 6.25 uA and about 5.8 uA, so mirror errors are multiplied about 14 times: 0.46 uA mean, 0.17 uA sigma and 0.015 uA least over 30 samples, 0.33 uA at fs_cold.
+     - Set it by a ratio, near the plan's 1 uA.
+     - Open. The leak row of SR-1 holds with the present spread.
+   * - DR-17
+     - moderate
+     - With vdd and ibias ramped over 2 us the common mode overshoots to 1.25 to 1.27 V and is still 13 to 44 mV high at 40 us. The sense node follows only about 0.71 of a fast common-mode step, because 0.2 pF of sense capacitance per resistor faces about 0.4 pF of input gates.
+     - Sense capacitance at least five times the gate load on sense, or smaller input pairs.
+     - Open. No start-up bench.
+   * - DR-18
+     - minor
+     - The first loop-gain runs moved both input pairs off the sense node and so read the crossover high, and ran ss and ff with nominal passives.
+     - Keep the gate load on sense, and take the passives from the limits file.
+     - Done. checks/cm_loop.py adds a copy of each input transistor on sense and reads the corners, passives included, from signoff/chargepump.limits.toml.
+   * - DR-19
+     - minor
+     - The common-mode devices and their diodes hold about 1,440 um2 of gate, 58 % of the 2,500 um2 of the CMFB region.
+     - Watch the area when resizing for DR-12.
+     - Reported against the Layout table in doc/sizing.rst.
+
+The review found no fault in the leak of SR-1 (mean 0.29 nA, sigma 1.27 nA over its own 30 samples), in the differential capacitance across the outputs, in the coupling-capacitor mismatch or in the supply current (184 to 199 uA over the corners against 300 uA).

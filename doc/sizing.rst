@@ -623,6 +623,67 @@ Before the layout was drawn, the steering form was compared at schematic level w
 
 The steering form is better and is the one drawn, which is the form of Piloop architecture, section Block. The series form's floating node is refilled at every pulse, so its short pulses deliver 0.58 to 0.75 of their width's charge, and part of the rest arrives tens of ns later. The peak-to-peak value of Vd exceeds the step by 0.5 to 1.4 mV in the steering form and by 1.1 to 1.6 mV in the series form (both corners, both codes), and the series form's step is still growing 20 ns after the pulse.
 
+Common-mode feedback
+--------------------
+
+cp_cmfb holds the outputs' common mode at VDD/2 (templates/cp_cmfb.spice.tcl, sized by piloop/cmfb.tcl). Two 30 MOhm sense resistors average outp and outn onto the node sense, each with a 0.2 pF MiM capacitor across it, and a divider of two 3 MOhm resistors makes vcm. Every resistor is a chain of equal res_xhigh_po_0p35 segments of 101.7 um, 40 for a sense resistor and 4 for a divider half, whose length piloop/devices.tcl finds from the kit's resistance as it does for R2. Every capacitor of the cell is made of 0.2 pF MiM units (9.85 um square).
+
+The loop has two paths from sense to the outputs, and both compare sense with vcm in an NMOS pair.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Devices
+     - Role
+   * - Fast
+     - xfa_in, xfa_ref (40/1, 20 uA tail), PMOS mirror load, output vb; xcf_p and xcf_n, 1 pF from vb to each output
+     - Sets the crossover. vb moves the outputs through the coupling capacitors and carries no DC current into them.
+   * - Driver
+     - xs2_s, xs2_r (20/2, 12.5 uA tail); each drain current less a fixed 5.5 uA (xx_p, xx_n) feeds a diode-connected gate line, gp for the sources and gn (through the mirror xs2_md, xs2_mm) for the sinks
+     - Supplies the steady correction, about 80 uA/V per output near rest at tt and half that once one gate line has cut off.
+   * - Common-mode devices
+     - xcm_sp/sn (pfet) and xcm_np/nn (nfet), each two 20 um devices in series, cascoded by xcc_* on vcp and vcn; xccm_p and xccm_n, 1 pF from each output to vss
+     - A source and a sink on each output, 0.44 uA each at rest at tt.
+
+Each output carries 2 pF of common-mode capacitance, half to vss and half to vb. Both halves sit in series across the outputs in the differential mode, where vb does not move, so c_cm/2 of the SPEC is unchanged and the filter sizing of doc/loop.rst holds.
+
+This departs from the form of Piloop architecture, section Common-mode feedback, in three ways, reviewed as DR-12 to DR-14 in doc/design_review.rst. The plan's single path through the common-mode devices cannot meet both the error row and the leak row of SR-1. The error row needs about 150 uA/V per output, which with 2 pF puts the crossover near 12 MHz, while devices that match to the 0.2 % that SR-1 asks for are long and wide and put the poles of their gate lines near 0.5 MHz. In this design the fast path sets the crossover and the driver path only needs to be flat to about 1 MHz, where the fast path has already taken over. The quiescent current of a common-mode device is the driver's half tail less the fixed offset, about 0.44 uA at tt (0.19 uA sigma over 30 samples) rather than about 1 uA, because the leak scales with it. The common-mode devices are two series devices because the kit's models end at L = 20 um.
+
+The correction range falls short of the plan. With a common-mode load into both outputs at tt (tests/test_cm_range_ngspice.py, schematic), -1 uA costs 9 mV, +1 uA costs 23 mV, and 2.5 uA either way collapses the common mode. The long common-mode devices that SR-1 needs run into triode under the cascode rails before they reach 2.5 uA, and the driver loses half its transconductance when one gate line cuts off at its 0.44 uA quiescent current. The DC points of the cm bench at the five corners need well under 1 uA and stay within 3.7 mV, but Monte Carlo samples whose pump sinks are a few percent stronger than the sources need more, so cm_error_mc is missed (doc/design_review.rst, DR-12 to DR-14). The fast amplifier's output vb has no DC path of its own, so a steady correction drives it to a rail and the loop then runs on the driver path alone, with less phase margin.
+
+The loop was broken at sense, at the gates of both input pairs, with `python3 checks/cm_loop.py`, which runs the schematic netlists with the models of each corner of the specification, resistors and capacitors included. The gain is -v(sense)/v(sense_in) with the pump idle at code 7 and Vd = 0. A copy of each input transistor, its drain tied to its source, keeps the gate load on sense.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Crossover (MHz)
+     - Phase margin (deg)
+     - Least phase above unity gain (deg)
+   * - tt
+     - 1.641
+     - 97.6
+     - -122.4
+   * - ss_hot
+     - 1.802
+     - 83.3
+     - -118.1
+   * - ff_cold
+     - 0.964
+     - 97.6
+     - -126.4
+   * - sf_hot
+     - 1.517
+     - 93.3
+     - -121.0
+   * - fs_cold
+     - 1.860
+     - 98.1
+     - -123.2
+
+The margin is least at ss_hot, 83.3 deg at 1.80 MHz. Wherever the gain exceeds one the phase stays above -127 deg, least where the driver path hands over to the fast path. With --ringing the script also computes the common-mode impedance of the closed loop from an .ac run at tt and turns it into the response to a charge impulse. At tt the predicted undershoot after a 20 fC kick is 4.6 %, against 6.1 % from the transient of benches/cm.sp on the same schematic (tests/test_cm_ringing_ngspice.py, which holds the two within a factor of 1.45).
+
 Layout and area
 ---------------
 

@@ -27,13 +27,14 @@ foreach {instance connection} [dict get $top cells] {
 }
 rows::channel_below $terminals 0.0 [dict get $top ports]
 
+# written before the check, see layout::write
+save chargepump
+layout::write chargepump $out
 set count [layout::check]
 puts "chargepump: magic drc $count"
 select top cell
 set box [lmap value [box values] {expr {$value * [layout::internal] / 1000.0}}]
 puts "chargepump: box $box"
-save chargepump
-layout::write chargepump $out
 
 lassign $box x0 y0 x1 y1
 rows::write_areas [file join $out areas.txt] chargepump [list [list "whole cell" [expr {($x1 - $x0) * ($y1 - $y0)}]]]

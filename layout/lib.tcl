@@ -574,15 +574,17 @@ proc layout::check {} {
     return $count
 }
 
-# gds and extracted netlist into folder
+# extracted netlist and gds into folder. once magic has made cif (gds write,
+# or drc in the full style) it extracts no res_xhigh_po segments and writes
+# them without URPM, so a cell with resistors is written before its check
 proc layout::write {cell folder} {
     file mkdir $folder
     set here [pwd]
     cd $folder
     load $cell
-    gds write $cell.gds
     extract all
     ext2spice lvs
     ext2spice -o $cell.spice
+    gds write $cell.gds
     cd $here
 }

@@ -20,7 +20,7 @@ namespace eval rows {
 proc rows::begin {cell netlist} {
     variable state
     set state [dict create cell $cell netlist [devices::read $netlist $cell] \
-        rows {} widths {} placed {}]
+        rows {} widths {} placed {} top {width 0 height 0 nets {}}]
     foreach {name device} [dict get $state netlist devices] {
         set expected [expr {[dict get $device type] eq "nfet_01v8" ? "vss" : "vdd"}]
         if {[dict get $device b] ne $expected} {
@@ -42,6 +42,31 @@ proc rows::width {nets value} {
     foreach net $nets {
         dict set state widths $net [layout::nm $value]
     }
+}
+
+# a device drawn with k times its fingers at 1/k of the finger width, which
+# the schematic's parallel merge takes back
+proc rows::fold {name k} {
+    variable state
+    set device [device $name]
+    set w [layout::nm [dict get $device w]]
+    if {$k < 1 || $w % (5 * $k) != 0 || $w / $k < 420} {
+        error "rows: $name of w [dict get $device w] cannot be drawn as $k fingers"
+    }
+    dict set state netlist devices $name w [layout::um [expr {$w / $k}]]
+    dict set state netlist devices $name m [expr {[dict get $device m] * $k}]
+}
+
+# an empty region of width by height um above the rows, inside the p+ ring,
+# with nets that leave the rows through its lower edge
+proc rows::top {width height nets} {
+    variable state
+    dict set state top [dict create width [layout::nm $width] height [layout::nm $height] nets $nets]
+}
+
+proc rows::netlist {} {
+    variable state
+    dict get $state netlist
 }
 
 proc rows::net_width {net} {
@@ -413,6 +438,8 @@ proc rows::attempt {} {
     set rows [dict get $state rows]
     set count [llength $rows]
     set ports [dict get $state netlist ports]
+    set top_nets [dict get $state top nets]
+    set top_level [channel_level $count]
 
     # every finger of the schematic placed once
     foreach {name device} [dict get $state netlist devices] {
@@ -635,6 +662,12 @@ proc rows::attempt {} {
         dict set nets $net [lsort -unique -integer [concat [dict_get_or $nets $net {}] [dict get $pin channel]]]
     }
 
+    foreach net $top_nets {
+        if {$net ne "vdd" && ![dict exists $nets $net]} {
+            error "rows: $net leaves [dict get $state cell] at the top but has no pin in the rows"
+        }
+    }
+
     # risers, the tallest first
     set risers [dict create]
     set wanted {}
@@ -642,6 +675,9 @@ proc rows::attempt {} {
         set levels [lmap channel $channels {channel_level $channel}]
         if {$net in $ports} {
             lappend levels -2
+        }
+        if {$net in $top_nets} {
+            lappend levels $top_level
         }
         if {[llength $levels] < 2} {
             continue
@@ -686,7 +722,7 @@ proc rows::attempt {} {
         }
     }
     set p_inner_left [expr {(($left - 400) / 5) * 5}]
-    set p_inner_right [expr {(($right_edge + 400) / 5) * 5}]
+    set p_inner_right [expr {((max($right_edge, [dict get $state top width]) + 400) / 5) * 5}]
     set vss_attach [expr {$p_inner_left - $band / 2}]
 
     # segments per channel
@@ -801,7 +837,11 @@ proc rows::attempt {} {
         dict set channel_y $index [list $y $offsets]
         set y [expr {$y + $height}]
     }
+    set region_y [expr {$y + 1500}]
     set p_inner_top $y
+    if {[dict get $state top height] > 0} {
+        set p_inner_top [expr {$region_y + [dict get $state top height]}]
+    }
     set edge_y [expr {$p_ring_bottom - 600}]
 
     # units, strips and source ties
@@ -943,6 +983,10 @@ proc rows::attempt {} {
 
     # risers
     set exits [dict create]
+    set top_exits [dict create]
+    if {"vdd" in $top_nets} {
+        dict set top_exits vdd [list [layout::um $vdd_x] [layout::um $region_y] [layout::um $vdd_width]]
+    }
     dict for {net riser} $risers {
         set x [dict get $riser x]
         set ys {}
@@ -954,6 +998,10 @@ proc rows::attempt {} {
         if {[dict get $riser low] == -2} {
             lappend ys [expr {$edge_y + max([net_width $net], 300) / 2}]
             dict set exits $net [list $x [net_width $net]]
+        }
+        if {[dict get $riser high] == $top_level} {
+            lappend ys [expr {$region_y - max([net_width $net], 300) / 2}]
+            dict set top_exits $net [list [layout::um $x] [layout::um $region_y] [layout::um [net_width $net]]]
         }
         set width [layout::um [expr {max([net_width $net], 300)}]]
         layout::wire m3 $width [list [layout::um $x] [layout::um [tcl::mathfunc::min {*}$ys]]] \
@@ -996,7 +1044,9 @@ proc rows::attempt {} {
             [layout::um [lindex [dict get $channel_heights $index] 0]]]
     }
     set box [list $p_outer_left $edge_y $p_outer_right [expr {$p_inner_top + $band}]]
+    set region [list 0 $region_y [dict get $state top width] $p_inner_top]
     dict create box [layout::rect_um $box] \
+        top [dict create region [layout::rect_um $region] exits $top_exits vss_x [layout::um $vss_attach]] \
         regions [region_rects $regions] \
         ring_area [expr {$ring_area / 1.0e6}] summary $summary \
         exits [dict map {net exit} $exits {list [layout::um [lindex $exit 0]] [layout::um $edge_y] [layout::um [lindex $exit 1]]}]
@@ -1151,4 +1201,109 @@ proc rows::channel_below {terminals y ports} {
             [layout::um [expr {$x + $half}]] [layout::um [expr {$bottom + $edge_length}]]
     }
     layout::um $bottom
+}
+
+# channel between two lines: terminals above ({net x width} on metal3 that
+# reach down to line top) and below (reaching up to line bottom) join on one
+# metal2 track per net, ordered so that no stub from above meets one from
+# below. sides {net x} end a net's track on a metal1 strip at x. gives the
+# height that the tracks need; with top given it draws them
+proc rows::channel_between {above below sides bottom {top {}}} {
+    set pitch 900
+    set margin 500
+    set nets {}
+    set spans [dict create]
+    foreach terminal [concat $above $below] {
+        lassign $terminal net x
+        dict lappend spans $net [layout::nm $x]
+    }
+    foreach side $sides {
+        lassign $side net x
+        dict lappend spans $net [layout::nm $x]
+    }
+    set nets [dict keys $spans]
+
+    # a net whose stub comes from above over one from below needs the higher track
+    set under [dict create]
+    foreach net $nets {
+        dict set under $net {}
+    }
+    foreach upper $above {
+        lassign $upper a xa wa
+        foreach lower $below {
+            lassign $lower b xb wb
+            set reach [expr {(max([layout::nm $wa], 370) + max([layout::nm $wb], 370)) / 2 + 300}]
+            if {$a ne $b && abs([layout::nm $xa] - [layout::nm $xb]) < $reach} {
+                dict lappend under $a $b
+            }
+        }
+    }
+    set order {}
+    while {[llength $order] < [llength $nets]} {
+        set next {}
+        foreach net $nets {
+            if {$net in $order} continue
+            set ready 1
+            foreach lower [dict get $under $net] {
+                if {$lower ni $order} {
+                    set ready 0
+                }
+            }
+            if {$ready} {
+                set next $net
+                break
+            }
+        }
+        if {$next eq ""} {
+            set left {}
+            foreach net $nets {
+                if {$net ni $order} {
+                    lappend left $net
+                }
+            }
+            error "rows: the stubs of [join $left {, }] cross in the channel"
+        }
+        lappend order $next
+    }
+    set height [expr {2 * $margin + [llength $order] * $pitch}]
+    if {$top eq ""} {
+        return [layout::um $height]
+    }
+
+    set low [layout::nm $bottom]
+    set high [layout::nm $top]
+    if {$high - $low < $height} {
+        error "rows: the channel needs [layout::um $height] um and has [layout::um [expr {$high - $low}]]"
+    }
+    set track_y [dict create]
+    set index 0
+    foreach net $order {
+        set y [expr {$low + $margin + $pitch / 2 + $index * $pitch}]
+        dict set track_y $net $y
+        set xs [dict get $spans $net]
+        layout::rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 200}] [expr {$y - 200}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 200}] [expr {$y + 200}]
+        incr index
+    }
+    foreach terminal $above {
+        lassign $terminal net x width
+        set x [layout::nm $x]
+        set half [expr {max([layout::nm $width], 300) / 2}]
+        set y [dict get $track_y $net]
+        layout::rect m3 [expr {$x - $half}] [expr {$y - 185}] [expr {$x + $half}] $high
+        layout::via m2 m3 [layout::um $x] [layout::um $y]
+    }
+    foreach terminal $below {
+        lassign $terminal net x width
+        set x [layout::nm $x]
+        set half [expr {max([layout::nm $width], 300) / 2}]
+        set y [dict get $track_y $net]
+        layout::rect m3 [expr {$x - $half}] $low [expr {$x + $half}] [expr {$y + 185}]
+        layout::via m2 m3 [layout::um $x] [layout::um $y]
+    }
+    foreach side $sides {
+        lassign $side net x
+        layout::via m1 m2 $x [layout::um [dict get $track_y $net]]
+    }
+    layout::um $height
 }
