@@ -87,7 +87,7 @@ Every case below holds for the plan as written. The benches they concern are not
    * - SR-1
      - The 5 nA budget for random mismatch of the common-mode devices needs about 0.5 % matching at 1 uA. No row sees that leak: the ripple bench runs without mismatch, the mismatch bench subtracts the idle current and the cm bench reads only the common mode. A block reading 4.7 mV could reach about 6 mV in silicon.
      - The cm bench prints the idle current through its floating source in every Monte Carlo sample. Its 3 sigma spread is held to 5 nA, and the ripple it causes (leak x 100 ns / C1) is added to the worst ripple reported.
-     - Not built yet, on the pending rows cm_error_mc and ripple.
+     - The cm bench prints leak_na, and the row cm_leak_mc of signoff/chargepump.toml holds its mean plus and minus 3 sigma over 30 samples within 5 nA. The ripple part is not built yet, on the pending row ripple.
    * - SR-2
      - No loop bench states its Kvco and code. At 100 MHz/V and code 2 the second settling run peaks near 0.88 V, but at 60 MHz/V and code 7 the step is 0.167 V and can reach the end of the control range. Ripple from reset-pulse mismatch grows 1.6 times from code 2 to code 7.
      - Ripple and the second settling run use 60 MHz/V with its calibrated code at every corner. The crossing study adds 140 MHz/V.
@@ -99,7 +99,7 @@ Every case below holds for the plan as written. The benches they concern are not
    * - SR-4
      - The cm bench holds Vd at -0.9, 0 and +0.9 V, so the outputs reach only 0.45 and 1.35 V, while the control range ends at 0.4 and 1.4 V. A common-mode source that needs 0.43 V would pass.
      - The cm bench runs at Vd = -1.0, 0 and +1.0 V, in the corner and Monte Carlo runs, and adds the up-only and dn-only pump states.
-     - Not built yet, on the pending rows cm_error and cm_error_mc.
+     - Built: benches/cm.sp sweeps Vd over -1, 0 and +1 V in all four pump states at codes 2 and 7, at the five corners and in the 30 samples. cm_error_mc is missed (DR-13).
    * - SR-5
      - The budget counts the sense resistors at 20 MOhm hot with low resistors, but no run applies the temperature drift to them, so hot ripple reads 0.3 to 0.5 mV low against a budget with no margin.
      - The crossing study scales the sense resistors, as well as R2, by the model card's coefficient, and runs ripple at 125 C with low resistors against 5 mV.

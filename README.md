@@ -22,7 +22,7 @@ sizes the loop of a SPEC, a Tcl file of `set` lines in SI units, and prints one 
 
 ## The block
 
-`chargepump` is drawn from the SPICE netlists in netlists/ (cp_core, cp_bias and the top cell), written by `bin/piloop netlist` from templates/, and Magic Tcl generators in layout/, which take every device's size from netlists/sizes.txt. The benches in benches/ are ngspice decks with Python post scripts. doc/sizing.rst is the sizing manual and doc/design_review.rst the project's review table.
+`chargepump` is drawn from the SPICE netlists in netlists/ (cp_core, cp_bias, the common-mode feedback cp_cmfb and the top cell), written by `bin/piloop netlist` from templates/, and Magic Tcl generators in layout/, which take every device's size from netlists/sizes.txt. The benches in benches/ are ngspice decks with Python post scripts. `python3 checks/cm_loop.py [--ringing]` gives the common-mode loop's crossover and phase margin at every corner of the specification, on the schematic. doc/sizing.rst is the sizing manual and doc/design_review.rst the project's review table.
 
 ## Sign-off
 
