@@ -16,7 +16,10 @@ vd outp outn 0
 ikick_p 0 outp dc 0 pulse(0 20u 500n 10p 10p 990p 100u)
 ikick_n 0 outn dc 0 pulse(0 20u 500n 10p 10p 990p 100u)
 
-.option klu
+* in a few Monte Carlo samples the inner nodes of the sense resistor chains run away in the
+* dc sweeps and void the run; 1e15 Ohm from every node to ground (under 2 fA per node)
+* holds them
+.option klu rshunt=1e15
 
 .control
 set wr_singlescale

@@ -55,3 +55,8 @@ Whole CI run
 The stop check of this project ran CI on commit f4044c5 and reported it passing in 851 s; that machine's core count was not recorded.
 
 A whole `bash .ci/run` from a clean clone of commit d3c5233, run under `env -i` with an empty HOME, the system PATH and PDK_ROOT only, and pinned to two cores with `taskset -c 0,1` on an otherwise idle machine, exited 0 after 3395 s (56.6 min), under the 60 minute line of Piloop architecture, section Sign-off and CI. Of that, `make test` reported 203 passed, 3 failed (the three cases listed in tests/misses); signoff took drc 42 s, lvs 8 s, pex 8 s, the spec rows 2740 s (5 of 16 judged, the others pending rows of later issues) and the fault 570 s, and ended in SIGNOFF OPEN. The margin under the line is 3.4 minutes, and every later bench adds to it, so the bench times above have to come down before the CMFB and loop benches land.
+
+Whole CI run with the common-mode feedback
+------------------------------------------
+
+A whole `bash .ci/run` from a clean clone of commit 2497a3b beside the project, under `env -i` with an empty HOME, the system PATH and PDK_ROOT only, on an 8-core machine shared with two idle helpers, was started at 20:42 on 24 December 2026. `make test` gave "451 passed, 8 failed", the eight cases listed in tests/misses. signoff passed lock, rebuilt (16 of 16), drc (55 s), lvs (12 s) and pex (12 s). The spec stage took 3335 s, about twice the 1538 s before cp_cmfb, because every bench now carries the extracted cp_cmfb and the cm bench adds 35 runs. It ended in ERROR: 3 of the 30 Monte Carlo runs of the cm bench (samples 2, 17 and 29) were voided by ngspice, whose Newton iterations in a DC sweep drove an inner node of a sense resistor chain to about 1e233 V. benches/cm.sp now sets rshunt = 1e15 Ohm. The three voided decks, rerun alone with that option from the folders signoff wrote, completed. No whole CI run was made after that change, and none on two cores. The cm bench was not timed alone on two cores, so DR-9's rule for a new bench is not met.

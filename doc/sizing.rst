@@ -709,5 +709,22 @@ layout/cp_core.tcl and layout/cp_bias.tcl draw the two cells in Magic Tcl, and l
    * - Whole block, pump only
      - 58,501 (areas.txt), 58,587 (signoff)
      - about 46,500 with CMFB, sense resistors and filter
+   * - CMFB (cp_cmfb), amplifiers and common-mode devices
+     - 4,459
+     - 2,500
+   * - Sense resistors (with the vcm divider in cp_cmfb)
+     - 8,277
+     - 12,000
+   * - Sense, coupling and common-mode capacitors with their dummy ring
+     - 7,886
+     - part of the filter's 19,000
+   * - cp_cmfb whole
+     - 32,074 (areas.txt): the three regions above, guard rings 454, channels and edges 10,998; 32,142 (signoff)
+     - 2,500 + 12,000 + its share of 19,000
+   * - Whole block with cp_cmfb, no filter yet
+     - 106,853 (signoff)
+     - about 46,500 with the filter, stretch row 50,000
+
+layout/cp_cmfb.tcl draws cp_cmfb with the kit's generators for its resistors and MiM units (layout/passives.tcl). The sense resistors and the divider stand in one row of 101.7 um segments, the sense pair interleaved A B A B and the divider A B B A, with a shorted dummy segment at each end. The MiM units form one array in a complete ring of dummy units tied to vss, each capacitor of outp point-symmetric to its partner on outn. Each common-mode stack shares a common centroid with its diode stack, the matched pairs stand in A B B A order with a dummy at each end, the PMOS rows sit in an n-well ring tied to vdd, and the whole cell is inside one p+ ring tied to vss. The cp_cmfb figures are from the build of commit c3e0d68. The amplifier and common-mode devices take 1.8 times their budget, most of it the long common-mode devices that SR-1 asks for. About a third of the cell is empty space beside the narrow transistor rows, under the width that the resistor row sets.
 
 The pump core is 3.7 times its budget and the bias and trim cell 5.8 times. About half of each is routing channels and row ends: every device has its own pins on metal 2, and the rows keep the widths of their widest members. The wider cascodes and sinks that the tables ask for added about 12,500 um2 to the pump core. The budget of Piloop architecture, section Layout, leaves 33,500 um2 for the CMFB, the sense resistors and the filter, so with the pump as drawn the block would come to about 92,000 um2. Shrinking the pump means sharing channels between rows, abutting devices with common diffusion, and cp_bias drawn as one interleaved array rather than rows. None of that was tried in this change.
