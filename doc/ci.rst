@@ -59,4 +59,4 @@ A whole `bash .ci/run` from a clean clone of commit d3c5233, run under `env -i` 
 Whole CI run with the common-mode feedback
 ------------------------------------------
 
-A whole `bash .ci/run` from a clean clone of commit 2497a3b beside the project, under `env -i` with an empty HOME, the system PATH and PDK_ROOT only, on an 8-core machine shared with two idle helpers, was started at 20:42 on 24 December 2026. `make test` gave "451 passed, 8 failed", the eight cases listed in tests/misses. signoff passed lock, rebuilt (16 of 16), drc (55 s), lvs (12 s) and pex (12 s). The spec stage took 3335 s, about twice the 1538 s before cp_cmfb, because every bench now carries the extracted cp_cmfb and the cm bench adds 35 runs. It ended in ERROR: 3 of the 30 Monte Carlo runs of the cm bench (samples 2, 17 and 29) were voided by ngspice, whose Newton iterations in a DC sweep drove an inner node of a sense resistor chain to about 1e233 V. benches/cm.sp now sets rshunt = 1e15 Ohm. The three voided decks, rerun alone with that option from the folders signoff wrote, completed. No whole CI run was made after that change, and none on two cores. The cm bench was not timed alone on two cores, so DR-9's rule for a new bench is not met.
+A whole `bash .ci/run` from a clean clone of commit 2497a3b beside the project, under `env -i` with an empty HOME, the system PATH and PDK_ROOT only, on an 8-core machine shared with two idle helpers, was started at 20:42 on 24 December 2026. `make test` gave "451 passed, 8 failed", the eight cases listed in tests/misses. signoff passed lock, rebuilt (16 of 16), drc (55 s), lvs (12 s) and pex (12 s). The spec stage took 3335 s, about twice the 1538 s before cp_cmfb, because every bench now carries the extracted cp_cmfb and the cm bench adds 35 runs. It ended in ERROR: 3 of the 30 Monte Carlo runs of the cm bench (samples 2, 17 and 29) were voided by ngspice, whose Newton iterations in a DC sweep drove an inner node of a sense resistor chain to about 1e233 V. benches/cm.sp now sets rshunt = 1e15 Ohm. The three voided decks, rerun alone with that option from the folders signoff wrote, completed. In the same run the fault entries cmfb_sense_open (cm_error 414.7 to 494.9 mV under the patch) and cmfb_sense_open_lvs (lvs fails on cp_cmfb and chargepump) were caught. No whole CI run was made after the rshunt change, and none on two cores. The cm bench was not timed alone on two cores, so DR-9's rule for a new bench is not met.
