@@ -74,15 +74,10 @@ layout::write cp_bias $out
 rows::write_exits [file join $out cp_bias.exits] [dict get $result exits]
 
 # areas of the regions, the rings and the whole cell
-set lines {}
+set lines [rows::region_areas [dict get $result regions]]
 set used 0.0
-dict for {name rects} [dict get $result regions] {
-    set area 0.0
-    foreach rect $rects {
-        set area [expr {$area + [rows::area $rect]}]
-    }
-    lappend lines [list $name $area]
-    set used [expr {$used + $area}]
+foreach line $lines {
+    set used [expr {$used + [lindex $line 1]}]
 }
 set whole [rows::area [dict get $result box]]
 lappend lines [list "guard rings" [dict get $result ring_area]]

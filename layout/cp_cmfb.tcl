@@ -324,15 +324,10 @@ puts "cp_cmfb: magic drc $count"
 rows::write_exits [file join $out cp_cmfb.exits] [dict get $result exits]
 
 # areas of the regions, the rings and the whole cell
-set lines {}
+set lines [rows::region_areas [dict get $result regions]]
 set used 0.0
-dict for {name rects} [dict get $result regions] {
-    set area 0.0
-    foreach rect $rects {
-        set area [expr {$area + [rows::area $rect]}]
-    }
-    lappend lines [list $name $area]
-    set used [expr {$used + $area}]
+foreach line $lines {
+    set used [expr {$used + [lindex $line 1]}]
 }
 foreach {name box} [list "sense resistors and divider" [dict get $resistor_row box] capacitors [dict get $mim box]] {
     set area [rows::area $box]

@@ -1307,3 +1307,16 @@ proc rows::channel_between {above below sides bottom {top {}}} {
     }
     layout::um $height
 }
+
+# area of each region from its rectangles, as {name area} pairs
+proc rows::region_areas {regions} {
+    set lines {}
+    dict for {name rects} $regions {
+        set area 0.0
+        foreach rect $rects {
+            set area [expr {$area + [area $rect]}]
+        }
+        lappend lines [list $name $area]
+    }
+    return $lines
+}

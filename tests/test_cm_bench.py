@@ -1,6 +1,4 @@
 import math
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,24 +11,10 @@ import cm
 import supply
 from benchdata import BenchError
 
+from test_benches import figures_of, run_post, write_table  # noqa: E402
+
 STATES = ("idle", "up", "dn", "both")
 DC_COLUMNS = ("v-sweep", "v(outp)", "v(outn)", "i(vd)")
-
-
-def write_table(path, header, rows):
-    lines = [" ".join(header)] + [" ".join(f"{value:.10e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
-
-
-def run_post(script, folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(ROOT / "benches" / script)], cwd=ROOT, env=env,
-                          capture_output=True, text=True)
-
-
-def figures_of(run):
-    return {name: float(value) for name, value in
-            (line.split(" = ") for line in run.stdout.splitlines() if " = " in line)}
 
 
 def assert_fails(run, script, text):
