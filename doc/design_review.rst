@@ -108,7 +108,7 @@ Every case below holds for the plan as written. The benches they concern are not
 Review of the common-mode feedback
 ----------------------------------
 
-cp_cmfb departs from the form of Piloop architecture, section Common-mode feedback: a fast amplifier drives half of each output's common-mode capacitance, a driver stage with offset mirrors sets the common-mode devices, the devices rest at about 0.44 uA rather than 1 uA, and each is two 20 um devices in series (doc/sizing.rst, section Common-mode feedback). One reviewer with no part in the design reviewed the draft netlist before its layout was signed off, by reading, hand calculation and schematic runs at the five corners and over 30 mismatch samples. The rows below are the review's findings, renumbered. The draft reviewed equals the committed cp_cmfb.
+cp_cmfb departs from the form of Piloop architecture, section Common-mode feedback: a fast amplifier drives half of each output's common-mode capacitance, a driver stage with offset mirrors sets the common-mode devices, the devices rest at about 0.44 uA rather than 1 uA, and each is two 20 um devices in series (doc/sizing.rst, section Common-mode feedback). One reviewer with no part in the design read the draft netlist before its layout was signed off and worked by hand calculation and schematic runs at the five corners and over 30 mismatch samples. The rows below are the review's findings, renumbered. Part of the review ran on an earlier draft whose MiM units were 0.5 pF, so its sense capacitors were 0.5 pF each, and the rest on the committed cp_cmfb with 0.2 pF units. The findings do not say which figures come from which.
 
 .. list-table::
    :header-rows: 1

@@ -648,7 +648,7 @@ The loop has two paths from sense to the outputs, and both compare sense with vc
 
 Each output carries 2 pF of common-mode capacitance, half to vss and half to vb. Both halves sit in series across the outputs in the differential mode, where vb does not move, so c_cm/2 of the SPEC is unchanged and the filter sizing of doc/loop.rst holds.
 
-This departs from the form of Piloop architecture, section Common-mode feedback, in three ways, reviewed as DR-12 to DR-14 in doc/design_review.rst. The plan's single path through the common-mode devices cannot meet both the error row and the leak row of SR-1. The error row needs about 150 uA/V per output, which with 2 pF puts the crossover near 12 MHz, while devices that match to the 0.2 % that SR-1 asks for are long and wide and put the poles of their gate lines near 0.5 MHz. In this design the fast path sets the crossover and the driver path only needs to be flat to about 1 MHz, where the fast path has already taken over. The quiescent current of a common-mode device is the driver's half tail less the fixed offset, about 0.44 uA at tt (0.19 uA sigma over 30 samples) rather than about 1 uA, because the leak scales with it. The common-mode devices are two series devices because the kit's models end at L = 20 um.
+This departs from the form of Piloop architecture, section Common-mode feedback, in three ways, and the rows DR-12 to DR-19 of doc/design_review.rst hold the review of that form. The plan's single path through the common-mode devices cannot meet both the error row and the leak row of SR-1. The error row needs about 150 uA/V per output, which with 2 pF puts the crossover near 12 MHz, while devices that match to the 0.2 % that SR-1 asks for are long and wide and put the poles of their gate lines near 0.5 MHz. In this design the fast path sets the crossover and the driver path only needs to be flat to about 1 MHz, where the fast path has already taken over. The quiescent current of a common-mode device is the driver's half tail less the fixed offset, about 0.44 uA at tt (0.19 uA sigma over 30 samples) rather than about 1 uA, because the leak scales with it. The common-mode devices are two series devices because the kit's models end at L = 20 um.
 
 The correction range falls short of the plan. With a common-mode load into both outputs at tt (tests/test_cm_range_ngspice.py, schematic), -1 uA costs 9 mV, +1 uA costs 23 mV, and 2.5 uA either way collapses the common mode. The long common-mode devices that SR-1 needs run into triode under the cascode rails before they reach 2.5 uA, and the driver loses half its transconductance when one gate line cuts off at its 0.44 uA quiescent current. The DC points of the cm bench at the five corners need well under 1 uA and stay within 3.7 mV, but Monte Carlo samples whose pump sinks are a few percent stronger than the sources need more, so cm_error_mc is missed (doc/design_review.rst, DR-12 to DR-14). The fast amplifier's output vb has no DC path of its own, so a steady correction drives it to a rail and the loop then runs on the driver path alone, with less phase margin.
 
