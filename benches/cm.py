@@ -11,6 +11,10 @@ PULSE_AT = 500e-9
 SETTLE_TIME = 20e-6
 MIN_EXCURSION = 1e-3
 SETTLED = 0.1
+# no element of the block carries more than the pump's 81.25 uA at code 7 and a few uA of the
+# common-mode devices; the false solutions that the kit's voltage-dependent res_xhigh_po bodies
+# let the solver find carry about 1 mA through the floating source, so a point past this is refused
+MAX_CURRENT = 0.5e-3
 
 
 def points(folder, state, code):
@@ -25,7 +29,11 @@ def points(folder, state, code):
         outp, outn = table["v(outp)"][k], table["v(outn)"][k]
         if abs(outp - outn - held[0]) > 1e-3:
             raise BenchError(f"{name}: v(outp) - v(outn) is {outp - outn:.4f} V at Vd = {held[0]:g} V")
-        found[held[0]] = (outp, outn, table["i(vd)"][k])
+        current = table["i(vd)"][k]
+        if abs(current) > MAX_CURRENT:
+            raise BenchError(f"{name}: i(vd) is {current * 1e3:.4g} mA at Vd = {held[0]:g} V, more than "
+                             f"{MAX_CURRENT * 1e3:g} mA, which no element of the block carries: a false solution")
+        found[held[0]] = (outp, outn, current)
     missing = [vd for vd in DIFFERENTIAL if vd not in found]
     if missing:
         raise BenchError(f"{name}: no point at Vd = {', '.join(f'{vd:g}' for vd in missing)} V")

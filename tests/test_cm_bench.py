@@ -85,6 +85,27 @@ def test_points_refuse_outputs_that_do_not_hold_vd(tmp_path):
         cm.points(tmp_path, "idle", 2)
 
 
+@pytest.mark.parametrize("current, refused", [(0.49e-3, False), (0.51e-3, True), (-0.49e-3, False), (-0.51e-3, True)])
+def test_points_refuse_a_current_past_any_in_the_block(tmp_path, current, refused):
+    # the false solutions found in the cm bench carry about 1 mA through the floating source
+    cm_files(tmp_path)
+    rows = [(-1.0, 0.4, 1.4, 1e-9), (0.0, 0.9, 0.9, 1e-9), (1.0, 1.4, 0.4, current)]
+    write_table(tmp_path / "cm_both_2.txt", DC_COLUMNS, rows)
+    if refused:
+        with pytest.raises(BenchError, match=r"cm_both_2.txt: i\(vd\) is -?0.51 mA at Vd = 1 V"):
+            cm.points(tmp_path, "both", 2)
+    else:
+        assert cm.points(tmp_path, "both", 2)[1.0][2] == current
+
+
+def test_cm_post_fails_on_a_false_solution(tmp_path):
+    # a point of the CI run of 98c47cb, sample 16, pump up, code 7
+    cm_folder(tmp_path)
+    rows = [(-1.0, 0.3972, 1.3972, 80.9e-6), (0.0, 0.8991, 0.8991, 80.7e-6), (1.0, 2.4009, 1.4009, -1.028e-3)]
+    write_table(tmp_path / "cm_up_7.txt", DC_COLUMNS, rows)
+    assert_fails(run_post("cm.py", tmp_path), "cm.py", "cm_up_7.txt: i(vd) is -1.028 mA at Vd = 1 V")
+
+
 # ringing
 
 def second_order(zeta, excursion=9e-3, level=0.9, fn=1e6, step=2e-9, stop=20.6e-6):
