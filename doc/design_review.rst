@@ -126,12 +126,12 @@ cp_cmfb departs from the form of Piloop architecture, section Common-mode feedba
      - Open. tests/test_cm_range_ngspice.py holds the error under ±1, ±2.5 and ±5 uA loads, five of its six cases fail and are listed in tests/misses. The plan's DR-2 case is not met.
    * - DR-13
      - serious
-     - cm_error_mc fails: in 30 samples with mismatch on every device, 21 exceed 20 mV, the worst at -748 mV (both on, code 7, Vd = 0), because the pump's own mismatch needs more correction than DR-12 allows.
+     - cm_error_mc fails. On the extracted block in the CI run of d9875c9, 1 of 30 samples exceeds 20 mV: sample 23 reads 23.7 mV (both on, code 7, Vd = +1 V); the 30 read 2.4 to 23.7 mV, mean 7.4 mV, sigma 4.7 mV. The pump's own mismatch needs more correction than DR-12 allows. The schematic Monte Carlo run first cited here (signoff sim with --schematic, made while the cm bench was written) read 21 of 30 over 20 mV and -748 mV at worst. That figure is not relied on: the run took each analysis from the last solution, which on the extracted block gave false solutions (doc/ci.rst, section Whole CI run with the common-mode feedback), and single instances with m= read the mismatch about sqrt(m) too wide (doc/sizing.rst).
      - As DR-12.
      - Open, on the pending row cm_error_mc with the figure of the last sign-off.
    * - DR-14
      - serious
-     - Nothing sets the DC level of vb, the fast amplifier's output. A steady correction of 0.3 to 1.5 uA drives it to a rail, and the loop then runs on the driver path alone: phase margin 20 to 46 deg and undershoot 15 to 28 % after the 20 fC kick at -0.5 to -1 uA of load. Five of the 30 mismatch samples are in this state at rest. cm_ringing is judged at the corners at rest, where it holds.
+     - Nothing sets the DC level of vb, the fast amplifier's output. A steady correction of 0.3 to 1.5 uA drives it to a rail, and the loop then runs on the driver path alone: phase margin 20 to 46 deg and undershoot 15 to 28 % after the 20 fC kick at -0.5 to -1 uA of load. Five of the 30 samples of that schematic run were in this state at rest (a run with the doubts of DR-13). On the extracted block in the CI run of d9875c9, 3 of 30 samples ring past 20 % at rest (samples 2, 11 and 28: 24.9, 21.9 and 26.3 %). cm_ringing is judged at the corners at rest, where it holds.
      - A DC path for vb, for example a resistor of about 200 kOhm from vb to the mirror node, with wider mirror loads so that vb rests near 0.7 V. A schematic trial of this held the margin near 100 deg at rest and the undershoot at 3 to 5 %, but not the range of DR-12.
      - Open. Not built.
    * - DR-15

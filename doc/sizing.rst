@@ -652,6 +652,8 @@ This departs from the form of Piloop architecture, section Common-mode feedback,
 
 The correction range falls short of the plan. With a common-mode load into both outputs at tt (tests/test_cm_range_ngspice.py, schematic), -1 uA costs 9 mV, +1 uA costs 23 mV, and 2.5 uA either way collapses the common mode. The long common-mode devices that SR-1 needs run into triode under the cascode rails before they reach 2.5 uA, and the driver loses half its transconductance when one gate line cuts off at its 0.44 uA quiescent current. The DC points of the cm bench at the five corners need well under 1 uA and stay within 3.7 mV, but Monte Carlo samples whose pump sinks are a few percent stronger than the sources need more, so cm_error_mc is missed (doc/design_review.rst, DR-12 to DR-14). The fast amplifier's output vb has no DC path of its own, so a steady correction drives it to a rail and the loop then runs on the driver path alone, with less phase margin.
 
+signoff judged the cm bench on the extracted block in the CI run of commit d9875c9 (a clean clone, 8 cores). At the five corners cm_error reads 2.11 (sf_hot) to 3.58 mV (fs_cold) against 20 mV and cm_ringing 2.41 (ss_hot) to 6.14 % (ff_cold) against 20 %. Over 30 Monte Carlo samples at tt, the idle leak through the floating source has a mean of -0.064 nA and a sigma of 1.138 nA, so the row cm_leak_mc reads -3.48 and +3.35 nA against 5 nA. cm_error reads 2.41 to 23.74 mV, over 20 mV in sample 23 only, so cm_error_mc stays on signoff/pending. Three samples ring past 20 % at rest (DR-14).
+
 The loop was broken at sense, at the gates of both input pairs, with `python3 checks/cm_loop.py`, which runs the schematic netlists with the models of each corner of the specification, resistors and capacitors included. The gain is -v(sense)/v(sense_in) with the pump idle at code 7 and Vd = 0. A copy of each input transistor, its drain tied to its source, keeps the gate load on sense.
 
 .. list-table::
