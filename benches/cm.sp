@@ -19,11 +19,14 @@ ikick_n 0 outn dc 0 pulse(0 20u 500n 10p 10p 990p 100u)
 * trim code and pump state, set by alterparam in the control block
 .param bit0=0 bit1=0 bit2=0 up_level=0 dn_level=0
 
-* every analysis starts from a fresh operating point (reset after alterparam). Started from the
-* last solution of another state instead, the solver found false solutions with about 1 mA
-* through vd in 12 of 30 Monte Carlo samples of the CI run of 98c47cb: the bodies of the kit's
-* res_xhigh_po segments lose resistance with the voltage across them and go negative near 1 kV.
-* cm.py refuses such a point. Signoff keeps a run's mismatch across alterparam and reset.
+* every analysis starts from a fresh operating point (reset after alterparam). In the CI run of
+* 98c47cb, with rshunt = 1e15 Ohm and each analysis started from the last solution of another
+* state, the solver found false solutions with about 1 mA through vd in 12 of 30 Monte Carlo
+* samples (in sample 13 in the run's first analysis too): the bodies of the kit's res_xhigh_po
+* segments lose resistance with the voltage across them and go negative near 1 kV. Which of the
+* two set it off was not separated; without rshunt and with fresh operating points none appeared
+* in the 35 runs of the CI run of d9875c9. cm.py refuses such a point. Signoff keeps a run's
+* mismatch across alterparam and reset.
 * noopiter goes to gmin stepping at once, which every operating point of this bench needs anyway:
 * the direct Newton iterations first tried drove a segment past 1e150 V in samples 2, 17 and 29,
 * and ngspice's "out of range" message voids a run

@@ -61,7 +61,7 @@ Whole CI run with the common-mode feedback
 
 A whole `bash .ci/run` from a clean clone of commit 2497a3b beside the project, under `env -i` with an empty HOME, the system PATH and PDK_ROOT only, on an 8-core machine shared with two idle helpers, was started at 20:42 on 24 December 2026. `make test` gave "451 passed, 8 failed", the eight cases listed in tests/misses. signoff passed lock, rebuilt (16 of 16), drc (55 s), lvs (12 s) and pex (12 s). The spec stage took 3335 s, about twice the 1538 s before cp_cmfb, because every bench now carries the extracted cp_cmfb and the cm bench adds 35 runs. It ended in ERROR: 3 of the 30 Monte Carlo runs of the cm bench (samples 2, 17 and 29) were voided by ngspice, whose first Newton iterations of an operating point drove a sense resistor segment past 1e150 V and printed an "out of range" error. Commit befdb19 then set rshunt = 1e15 Ohm in benches/cm.sp. The three voided decks, rerun alone with that option from the folders signoff wrote, completed; the next run below shows that this was not a fix. In the same run the fault entries cmfb_sense_open (cm_error 414.7 to 494.9 mV under the patch) and cmfb_sense_open_lvs (lvs fails on cp_cmfb and chargepump) were caught. The cm bench was not timed alone on two cores, so DR-9's rule for a new bench is not met.
 
-The CI run of this project on commit 98c47cb failed after 6295 s (exit 2); the part of its output that the issue tracker keeps does not show the failing check. A whole `bash .ci/run` from a clean clone of the same commit, under `env -i` with an empty HOME on the same 8-core machine, was started at 00:02 on 25 December 2026 and stopped by hand at 01:03, once the cm bench had finished, because cm_leak_mc had already failed. `make test` gave "451 passed, 8 failed" as before; lock, rebuilt, drc (64 s), lvs (14 s) and pex passed. In the cm bench, 12 of the 30 Monte Carlo samples (4, 5, 6, 7, 8, 12, 13, 16, 17, 20, 23 and 27) had one to three points with about 1 mA through the floating source vd and an output up to 0.6 V beyond a rail, among them a leak of -4997 nA in sample 5. No element of the block carries 1 mA: these are false solutions, which the kit's res_xhigh_po body allows because its resistance falls with the voltage across it and goes negative near 1 kV. Each came from an analysis started from the last solution of another pump state or code, or 1 V along a sweep. A fresh operating point of the same state and sample, run alone, gave 0.913 V of common mode and -14.8 nA.
+The CI run of this project on commit 98c47cb failed after 6295 s (exit 2); the part of its output that the issue tracker keeps does not show the failing check. A whole `bash .ci/run` from a clean clone of the same commit, under `env -i` with an empty HOME on the same 8-core machine, was started at 00:02 on 25 December 2026 and stopped at 01:03, once the cm bench had finished, because cm_leak_mc had already failed. `make test` gave "451 passed, 8 failed" as before; lock, rebuilt, drc (64 s), lvs (14 s) and pex passed. In the cm bench, 12 of the 30 Monte Carlo samples (4, 5, 6, 7, 8, 12, 13, 16, 17, 20, 23 and 27) had one to three points with about 1 mA through the floating source vd and an output up to 0.6 V beyond a rail, among them a leak of -4997 nA in sample 5. No element of the block carries 1 mA: these are false solutions, which the kit's res_xhigh_po body allows because its resistance falls with the voltage across it and goes negative near 1 kV. All but one came from an analysis started from the last solution of another pump state or code, or 1 V along a sweep; in sample 13 the run's first analysis had them too, so rshunt, the one change since the run of 2497a3b, had a part, and which of the two set them off was not separated. A fresh operating point of the same state of sample 5, run alone with rshunt but without signoff's .spiceinit, gave 0.913 V of common mode and -14.8 nA.
 
 benches/cm.sp now drops rshunt, starts every analysis from a fresh operating point (the pump state and trim code are parameters, set by alterparam and followed by reset) and sets noopiter, which goes to gmin stepping at once. cm.py refuses a point with more than 0.5 mA through vd. The 35 decks that signoff wrote in that run were rebuilt with the new bench body and run in their own folders, 8 at a time, with signoff's .spiceinit, and cm.py run on each (the scripts that rebuilt and ran them were kept outside the project and are not committed). No run printed an error or a refused point. The figures of the corners are those of the run of 2497a3b to within 0.002 mV of error and 0.0001 percentage points of ringing. Over the 30 samples, leak_na has a mean of -0.064 nA and a sigma of 1.138 nA, so mean minus and plus 3 sigma are -3.48 and +3.35 nA against 5 nA; error_mv reads 2.41 to 23.74 mV, over 20 mV in sample 23 only (cm_error_mc stays pending). Each run took 185 to 276 s with eight at once. The same fix without noopiter (reset only) was run on 14 samples; samples 2, 17 and 29 then printed the "out of range" error again, and none of the 14 had a refused point.
 

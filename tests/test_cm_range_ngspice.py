@@ -21,12 +21,10 @@ def errors(tmp_path_factory):
     folder = tmp_path_factory.mktemp("cm_range")
     lines = []
     for k, load in enumerate(LOADS):
-        # a fresh operating point for each load (reset after alterparam): started from the last
-        # solution instead, the solver can land on a false solution (benches/cm.sp says how)
-        lines += [f"alterparam load = {load:g}", "reset", "op",
+        lines += [f"alter iloadp dc = {load:g}", f"alter iloadn dc = {load:g}", "op",
                   "let error = 1000 * ((v(outp) + v(outn)) / 2 - 0.9)", f"echo \"load {k} $&error\""]
     deck = ("* common-mode error under a common-mode load\n" + cm_loop.header(*cm_loop.corners()["tt"])
-            + spice.schematic() + cm_loop.BENCH + ".param load=0\niloadp 0 outp dc {load}\niloadn 0 outn dc {load}\n"
+            + spice.schematic() + cm_loop.BENCH + "iloadp 0 outp dc 0\niloadn 0 outn dc 0\n"
             + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n")
     output = spice.run(deck, folder)
     found = {}
