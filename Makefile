@@ -7,7 +7,7 @@ PYTHON_PACKAGES = numpy scipy sympy pytest
 # the kit variant under PDK_ROOT, sky130A where the environment names none
 export PDK ?= sky130A
 
-.PHONY: all tools setup size tables netlist layout signoff compare test clean
+.PHONY: all tools setup size tables netlist layout signoff compare characterise test clean
 
 all: size tables netlist layout signoff compare
 
@@ -73,6 +73,27 @@ signoff: setup layout
 # predicted up/down mismatch against the Monte Carlo samples that signoff just ran
 compare: setup
 	$(PYTHON) checks/mismatch_compare.py build/netlists/report.txt build/signoff/chargepump/spec/mismatch
+
+# long forms of the benches and the short forms beside them, on the extracted block at the five
+# corners, outside CI; writes doc/characterisation.rst
+SHORT_BENCHES = mismatch cm trim supply
+LONG_BENCHES = mismatch cm cm_range clamp
+COMPARED_BENCHES = mismatch cm
+
+characterise: setup layout
+	@mkdir -p build/characterise
+	@for bench in $(SHORT_BENCHES); do \
+		signoff sim signoff/chargepump.toml $$bench --samples 0 | tee build/characterise/short_$$bench.txt; \
+	done
+	@for bench in $(LONG_BENCHES); do \
+		signoff sim signoff/characterise.toml $$bench --samples 0 | tee build/characterise/long_$$bench.txt; \
+	done
+	@status=0; for bench in $(COMPARED_BENCHES); do \
+		$(PYTHON) checks/short_long.py build/signoff/chargepump.sim.$$bench/spec/values.csv \
+			build/signoff/chargepump-long.sim.$$bench/spec/values.csv > build/characterise/compare_$$bench.txt || status=1; \
+	done; \
+	$(PYTHON) checks/characterise.py $(foreach bench,$(COMPARED_BENCHES),--compare build/characterise/compare_$(bench).txt) || status=1; \
+	exit $$status
 
 test: setup
 	PYTHON=$(PYTHON) bash tests/run

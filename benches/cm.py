@@ -1,11 +1,13 @@
 import os
 import sys
 
-from benchdata import BenchError, read_columns
+from benchdata import BenchError, newton, read_columns
 
 STATES = {"idle": (0, 0), "up": (1, 0), "dn": (0, 1), "both": (1, 1)}
 CODES = (2, 7)
 DIFFERENTIAL = (-1.0, 0.0, 1.0)
+# the long form adds the quarter points of the control range
+DIFFERENTIAL_LONG = (-1.0, -0.5, 0.0, 0.5, 1.0)
 COMMON_MODE = 0.9
 PULSE_AT = 500e-9
 SETTLE_TIME = 20e-6
@@ -17,13 +19,13 @@ SETTLED = 0.1
 MAX_CURRENT = 0.5e-3
 
 
-def points(folder, state, code):
-    """{Vd: (v(outp), v(outn), i(vd))} of one pump state and code"""
+def points(folder, state, code, expected=DIFFERENTIAL):
+    """{Vd: (v(outp), v(outn), i(vd))} of one pump state and code, at the Vd of expected"""
     name = f"cm_{state}_{code}.txt"
     table = read_columns(os.path.join(folder, name), ("v-sweep", "v(outp)", "v(outn)", "i(vd)"))
     found = {}
     for k, swept in enumerate(table["v-sweep"]):
-        held = [vd for vd in DIFFERENTIAL if abs(swept - vd) < 1e-6]
+        held = [vd for vd in expected if abs(swept - vd) < 1e-6]
         if not held:
             raise BenchError(f"{name}: unexpected point at Vd = {swept:g} V")
         outp, outn = table["v(outp)"][k], table["v(outn)"][k]
@@ -34,7 +36,7 @@ def points(folder, state, code):
             raise BenchError(f"{name}: i(vd) is {current * 1e3:.4g} mA at Vd = {held[0]:g} V, more than "
                              f"{MAX_CURRENT * 1e3:g} mA, which no element of the block carries: a false solution")
         found[held[0]] = (outp, outn, current)
-    missing = [vd for vd in DIFFERENTIAL if vd not in found]
+    missing = [vd for vd in expected if vd not in found]
     if missing:
         raise BenchError(f"{name}: no point at Vd = {', '.join(f'{vd:g}' for vd in missing)} V")
     return found
@@ -82,25 +84,36 @@ def ringing(time, common_mode, start=PULSE_AT, length=SETTLE_TIME):
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        table = {(state, code): points(folder, state, code) for code in CODES for state in STATES}
+        try:
+            with open(os.path.join(folder, "cm_mode.txt")) as handle:
+                mode = handle.read().split()
+        except OSError as error:
+            raise BenchError(f"cm_mode.txt: {error.strerror}") from None
+        if mode not in (["corner"], ["sample"], ["long"]):
+            raise BenchError(f"cm_mode.txt: unknown mode {' '.join(mode)}")
+        expected = DIFFERENTIAL_LONG if mode == ["long"] else DIFFERENTIAL
+        table = {(state, code): points(folder, state, code, expected) for code in CODES for state in STATES}
         error, state, code, vd = worst_error(table)
         leak = table["idle", 7][0.0][2]
-        wave = read_columns(os.path.join(folder, "cm_ringing.txt"), ("time", "cm"))
-        percent, excursion, undershoot = ringing(wave["time"], wave["cm"])
+        first, per_point, stepping = newton(os.path.join(folder, "run.log"))
+        figures = {
+            "error_mv": error,
+            "error_up": STATES[state][0],
+            "error_dn": STATES[state][1],
+            "error_code": code,
+            "error_vd": vd,
+            "leak_na": leak * 1e9,
+            "newton_first_op": first,
+            "newton_per_point": per_point,
+            "newton_stepping": stepping,
+        }
+        if mode != ["sample"]:
+            wave = read_columns(os.path.join(folder, "cm_ringing.txt"), ("time", "cm"))
+            percent, excursion, undershoot = ringing(wave["time"], wave["cm"])
+            figures.update(ringing_pct=percent, excursion_mv=excursion * 1e3, undershoot_mv=undershoot * 1e3)
     except BenchError as error:
         print(f"cm.py: {error}", file=sys.stderr)
         return 1
-    figures = {
-        "error_mv": error,
-        "error_up": STATES[state][0],
-        "error_dn": STATES[state][1],
-        "error_code": code,
-        "error_vd": vd,
-        "leak_na": leak * 1e9,
-        "ringing_pct": percent,
-        "excursion_mv": excursion * 1e3,
-        "undershoot_mv": undershoot * 1e3,
-    }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"worst common mode: pump {state}, code {code}, Vd {vd:g} V")

@@ -3,68 +3,101 @@ xdut vdd vss up dn trim0 trim1 trim2 ibias outp outn chargepump
 vdd vdd 0 {vdd}
 vss vss 0 0
 ibias 0 ibias 10u
-vtrim0 trim0 0 {bit0}
-vtrim1 trim1 0 {bit1}
-vtrim2 trim2 0 {bit2}
-vup up 0 {up_level}
-vdn dn 0 {dn_level}
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
+vup up 0 {1.8*st_up}
+vdn dn 0 {1.8*st_dn}
 
 * floating source, i(vd) is positive from outp through vd to outn
 vd outp outn 0
+.nodeset v(outp)=0.9 v(outn)=0.9
 
 * 20 fC into each output at 500 ns
 ikick_p 0 outp dc 0 pulse(0 20u 500n 10p 10p 990p 100u)
 ikick_n 0 outn dc 0 pulse(0 20u 500n 10p 10p 990p 100u)
 
-* trim code and pump state, set by alterparam in the control block
-.param bit0=0 bit1=0 bit2=0 up_level=0 dn_level=0
+* 1 in Monte Carlo samples, which judge the error and the leak only
+vsample sample 0 {MC_MM_SWITCH}
 
-* every analysis starts from a fresh operating point (reset after alterparam). In the CI run of
-* 98c47cb, with rshunt = 1e15 Ohm and each analysis started from the last solution of another
-* state, the solver found false solutions with about 1 mA through vd in 12 of 30 Monte Carlo
-* samples (in sample 13 in the run's first analysis too): the bodies of the kit's res_xhigh_po
-* segments lose resistance with the voltage across them and go negative near 1 kV. Which of the
-* two set it off was not separated; without rshunt and with fresh operating points none appeared
-* in the 35 runs of the CI run of d9875c9. cm.py refuses such a point. Signoff keeps a run's
-* mismatch across alterparam and reset.
-* noopiter goes to gmin stepping at once, which every operating point of this bench needs anyway:
-* the direct Newton iterations first tried drove a segment past 1e150 V in samples 2, 17 and 29,
-* and ngspice's "out of range" message voids a run
-.option klu noopiter
+.include benches/nodesets.sp
+.option klu
 
 .control
 set wr_singlescale
 set wr_vecnames
-foreach code 2 7
-  let bit0 = 1.8 * ($code - 2 * floor($code / 2))
-  let bit1 = 1.8 * (floor($code / 2) - 2 * floor($code / 4))
-  let bit2 = 1.8 * floor($code / 4)
-  alterparam bit0 = $&bit0
-  alterparam bit1 = $&bit1
-  alterparam bit2 = $&bit2
-  foreach state idle up dn both
-    strcmp up_cmp $state up
-    strcmp dn_cmp $state dn
-    strcmp both_cmp $state both
-    let up_level = 1.8 * (($up_cmp = 0) + ($both_cmp = 0))
-    let dn_level = 1.8 * (($dn_cmp = 0) + ($both_cmp = 0))
-    alterparam up_level = $&up_level
-    alterparam dn_level = $&dn_level
-    reset
-    dc vd -1 1 1
-    wrdata cm_{$state}_{$code}.txt v(outp) v(outn) i(vd)
+op
+echo newton op 1
+rusage totiter
+let sample = v(sample)
+if sample < 0.5
+  echo corner > cm_mode.txt
+else
+  echo sample > cm_mode.txt
+end
+
+* guesses from the first operating point
+foreach node vbp vcp vcpoff vbn vcn vcnoff
+  let guess = v(xdut.$node)
+  alterparam ns_$node = $&guess
+end
+foreach node bias_p leg_base mirror_p pump_n pump_p vcn_tri vcp_tri
+  let guess = v(xdut.xbias.$node)
+  alterparam nsb_$node = $&guess
+end
+foreach node vb fa_m fa_tail s2_m s2_tail pb gp gn d_p_1 d_n_1 cm_sp_1 cm_sn_1 cs_p cs_n cm_np_1 cm_nn_1 cn_p cn_n
+  let guess = v(xdut.xcmfb.$node)
+  alterparam nsc_$node = $&guess
+end
+foreach node dump s_p_up s_n_up s_p_dn s_n_dn
+  let guess = v(xdut.xcore.$node)
+  alterparam nsk_$node = $&guess
+end
+
+* the ends and the middle of the control range in every pump state, at codes 2 and 7
+foreach state idle up dn both
+  strcmp up_cmp $state up
+  strcmp dn_cmp $state dn
+  strcmp both_cmp $state both
+  let up_on = ($up_cmp = 0) + ($both_cmp = 0)
+  let dn_on = ($dn_cmp = 0) + ($both_cmp = 0)
+  alterparam st_up = $&up_on
+  alterparam st_dn = $&dn_on
+  reset
+  echo newton reset
+  foreach code 2 7
+    let bit0 = 1.8 * ($code - 2 * floor($code / 2))
+    let bit1 = 1.8 * (floor($code / 2) - 2 * floor($code / 4))
+    let bit2 = 1.8 * floor($code / 4)
+    alter vtrim0 dc = $&bit0
+    alter vtrim1 dc = $&bit1
+    alter vtrim2 dc = $&bit2
+    echo "v-sweep v(outp) v(outn) i(vd)" > cm_{$state}_{$code}.txt
+    foreach vd -1 0 1
+      alter vd dc = $vd
+      op
+      echo newton op 1
+      rusage totiter
+      let point_outp = v(outp)
+      let point_outn = v(outn)
+      let point_vd = i(vd)
+      echo "$vd $&point_outp $&point_outn $&point_vd" >> cm_{$state}_{$code}.txt
+    end
   end
 end
 
-* ringing at code 7, pump idle, from the operating point at Vd = 0
-alterparam bit0 = 1.8
-alterparam bit1 = 1.8
-alterparam bit2 = 1.8
-alterparam up_level = 0
-alterparam dn_level = 0
-reset
-tran 10n 20.5u 0 10n
-let cm = (v(outp) + v(outn)) / 2
-wrdata cm_ringing.txt cm
+* ringing at code 7, pump idle, from the operating point at Vd = 0; steps of 50 ns read the
+* undershoot within 0.1 percentage points of steps of 10 ns (doc/ci.rst)
+if sample < 0.5
+  alterparam st_up = 0
+  alterparam st_dn = 0
+  reset
+  alter vtrim0 dc = 1.8
+  alter vtrim1 dc = 1.8
+  alter vtrim2 dc = 1.8
+  tran 50n 20.5u 0 50n
+  let cm = (v(outp) + v(outn)) / 2
+  wrdata cm_ringing.txt cm
+end
 .endc
 .end

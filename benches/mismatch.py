@@ -1,9 +1,10 @@
 import os
 import sys
 
-from benchdata import BenchError, read_columns
+from benchdata import BenchError, newton, read_columns
 
-CODES_DC = (0, 2, 7)
+# codes of each form: the short form holds the ends of the code range, which bound the mismatch
+CODES_DC = {"short": (0, 7), "long": (0, 2, 7)}
 CODES_PULSE = (0, 7)
 OUTPUTS_PULSE = ("0.45", "0.9", "1.35")
 PULSE_WIDTHS = (0.3e-9, 1e-9, 3e-9)
@@ -117,11 +118,12 @@ def main():
                 mode = handle.read().split()
         except OSError as error:
             raise BenchError(f"mismatch_mode.txt: {error.strerror}") from None
-        if mode not in (["corner"], ["sample"]):
+        if mode not in (["short"], ["long"]):
             raise BenchError(f"mismatch_mode.txt: unknown mode {' '.join(mode)}")
+        form = mode[0]
 
         worst, dumps, sweeps = None, [], {}
-        for code in CODES_DC:
+        for code in CODES_DC[form]:
             sweep, currents, dump, dump_idle = source_currents(folder, code)
             sweeps[code] = (sweep, currents, dump_idle)
             dumps += dump
@@ -137,7 +139,10 @@ def main():
             "dump_max_v": max(dumps),
         }
 
-        if mode == ["corner"]:
+        first, per_point, stepping = newton(os.path.join(folder, "run.log"))
+        figures.update(newton_first_op=first, newton_per_point=per_point, newton_stepping=stepping)
+
+        if form == "long":
             gains = []
             for code in CODES_PULSE:
                 sweep, currents, _ = sweeps[code]

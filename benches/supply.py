@@ -1,7 +1,7 @@
 import os
 import sys
 
-from benchdata import BenchError, read_columns
+from benchdata import BenchError, newton, read_columns
 
 
 def point(folder, name, columns):
@@ -41,6 +41,8 @@ def main():
     try:
         supply = point(folder, "supply_cmfb.txt", ("i(vdd)",))["i(vdd)"]
         result = figures(supply, *(output_currents(folder, state) for state in ("idle", "up", "dn")))
+        first, per_point, stepping = newton(os.path.join(folder, "run.log"))
+        result.update(newton_first_op=first, newton_per_point=per_point, newton_stepping=stepping)
     except BenchError as error:
         print(f"supply.py: {error}", file=sys.stderr)
         return 1

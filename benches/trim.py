@@ -1,7 +1,7 @@
 import os
 import sys
 
-from benchdata import BenchError, read_columns
+from benchdata import BenchError, newton, read_columns
 
 
 def pump_current(folder, code):
@@ -44,6 +44,8 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         result = figures([pump_current(folder, code) for code in range(8)])
+        first, per_point, stepping = newton(os.path.join(folder, "run.log"))
+        result.update(newton_first_op=first, newton_per_point=per_point, newton_stepping=stepping)
     except BenchError as error:
         print(f"trim.py: {error}", file=sys.stderr)
         return 1

@@ -6,32 +6,60 @@ ibias 0 ibias 10u
 vtrim0 trim0 0 0
 vtrim1 trim1 0 0
 vtrim2 trim2 0 0
-vup up 0 0
-vdn dn 0 0
+vup up 0 {1.8*st_up}
+vdn dn 0 {1.8*st_dn}
 vp outp 0 0.9
 vn outn 0 0.9
+
+.include benches/nodesets.sp
+.option klu
 
 .control
 set wr_singlescale
 set wr_vecnames
-foreach code 0 1 2 3 4 5 6 7
-  let bit0 = 1.8 * ($code - 2 * floor($code / 2))
-  let bit1 = 1.8 * (floor($code / 2) - 2 * floor($code / 4))
-  let bit2 = 1.8 * floor($code / 4)
-  alter vtrim0 dc = $&bit0
-  alter vtrim1 dc = $&bit1
-  alter vtrim2 dc = $&bit2
-  alter vup dc = 0
-  alter vdn dc = 0
-  op
-  wrdata trim_idle_{$code}.txt i(vp) i(vn)
-  alter vup dc = 1.8
-  op
-  wrdata trim_up_{$code}.txt i(vp) i(vn)
-  alter vup dc = 0
-  alter vdn dc = 1.8
-  op
-  wrdata trim_dn_{$code}.txt i(vp) i(vn)
+op
+echo newton op 1
+rusage totiter
+
+* guesses from the first operating point
+foreach node vbp vcp vcpoff vbn vcn vcnoff
+  let guess = v(xdut.$node)
+  alterparam ns_$node = $&guess
+end
+foreach node bias_p leg_base mirror_p pump_n pump_p vcn_tri vcp_tri
+  let guess = v(xdut.xbias.$node)
+  alterparam nsb_$node = $&guess
+end
+foreach node vb fa_m fa_tail s2_m s2_tail pb gp gn d_p_1 d_n_1 cm_sp_1 cm_sn_1 cs_p cs_n cm_np_1 cm_nn_1 cn_p cn_n
+  let guess = v(xdut.xcmfb.$node)
+  alterparam nsc_$node = $&guess
+end
+foreach node dump s_p_up s_n_up s_p_dn s_n_dn
+  let guess = v(xdut.xcore.$node)
+  alterparam nsk_$node = $&guess
+end
+
+foreach state idle up dn
+  strcmp up_cmp $state up
+  strcmp dn_cmp $state dn
+  let up_on = ($up_cmp = 0)
+  let dn_on = ($dn_cmp = 0)
+  alterparam st_up = $&up_on
+  alterparam st_dn = $&dn_on
+  reset
+  echo newton reset
+  foreach code 0 1 2 3 4 5 6 7
+    let bit0 = 1.8 * ($code - 2 * floor($code / 2))
+    let bit1 = 1.8 * (floor($code / 2) - 2 * floor($code / 4))
+    let bit2 = 1.8 * floor($code / 4)
+    alter vtrim0 dc = $&bit0
+    alter vtrim1 dc = $&bit1
+    alter vtrim2 dc = $&bit2
+    op
+    echo newton op 1
+    rusage totiter
+    wrdata trim_{$state}_{$code}.txt i(vp) i(vn)
+  end
 end
 .endc
 .end

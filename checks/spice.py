@@ -62,3 +62,17 @@ def table(path, names):
         return read_columns(path, names)
     except BenchError as error:
         raise SimulationError(str(error)) from None
+
+
+def bench(name, folder="benches"):
+    """(title, body) of a bench deck with its project includes written in, as signoff writes them"""
+    text = (ROOT / folder / f"{name}.sp").read_text()
+    title, body = text.split("\n", 1)
+    lines = []
+    for line in body.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and not words[1].startswith("/"):
+            lines.append((ROOT / words[1]).read_text().rstrip("\n"))
+        else:
+            lines.append(line)
+    return title, "\n".join(lines) + "\n"

@@ -47,37 +47,37 @@ namespace eval piloop::pump {
 
     # devices whose size is a design choice of doc/sizing.rst, not a current density
     variable held {
-        xup_inv1n {nfet_01v8 4 0.15 4}      xup_inv1p {pfet_01v8 4 0.15 8}
-        xup_inv2n {nfet_01v8 3 0.15 4}      xup_inv2p {pfet_01v8 3 0.15 8}
-        xup_nor1 {nfet_01v8 4 0.15 1}       xup_nor2 {nfet_01v8 4 0.15 1}
+        xup_inv1n {nfet_01v8 4 0.2 4}      xup_inv1p {pfet_01v8 4 0.15 8}
+        xup_inv2n {nfet_01v8 3 0.2 4}      xup_inv2p {pfet_01v8 3 0.15 8}
+        xup_nor1 {nfet_01v8 4 0.2 1}       xup_nor2 {nfet_01v8 4 0.2 1}
         xup_nor3 {pfet_01v8 4 0.15 8}       xup_nor4 {pfet_01v8 4 0.15 8}
-        xup_outn {nfet_01v8 6 0.15 4}       xup_outp {pfet_01v8 6 0.15 8}
-        xup_nand1 {nfet_01v8 4 0.15 4}      xup_nand2 {nfet_01v8 4 0.15 4}
+        xup_outn {nfet_01v8 6 0.2 4}       xup_outp {pfet_01v8 6 0.15 8}
+        xup_nand1 {nfet_01v8 4 0.2 4}      xup_nand2 {nfet_01v8 4 0.2 4}
         xup_nand3 {pfet_01v8 4 0.15 2}      xup_nand4 {pfet_01v8 4 0.15 2}
-        xup_dumpn {nfet_01v8 6 0.15 4}      xup_dumpp {pfet_01v8 6 0.15 8}
-        xdn_inv1n {nfet_01v8 4 0.15 4}      xdn_inv1p {pfet_01v8 4 0.15 8}
-        xdn_inv2n {nfet_01v8 3 0.15 4}      xdn_inv2p {pfet_01v8 3 0.15 8}
-        xdn_nor1 {nfet_01v8 4 0.15 1}       xdn_nor2 {nfet_01v8 4 0.15 1}
+        xup_dumpn {nfet_01v8 6 0.2 4}      xup_dumpp {pfet_01v8 6 0.15 8}
+        xdn_inv1n {nfet_01v8 4 0.2 4}      xdn_inv1p {pfet_01v8 4 0.15 8}
+        xdn_inv2n {nfet_01v8 3 0.2 4}      xdn_inv2p {pfet_01v8 3 0.15 8}
+        xdn_nor1 {nfet_01v8 4 0.2 1}       xdn_nor2 {nfet_01v8 4 0.2 1}
         xdn_nor3 {pfet_01v8 4 0.15 8}       xdn_nor4 {pfet_01v8 4 0.15 8}
-        xdn_outn {nfet_01v8 6 0.15 4}       xdn_outp {pfet_01v8 6 0.15 8}
-        xdn_nand1 {nfet_01v8 4 0.15 4}      xdn_nand2 {nfet_01v8 4 0.15 4}
+        xdn_outn {nfet_01v8 6 0.2 4}       xdn_outp {pfet_01v8 6 0.15 8}
+        xdn_nand1 {nfet_01v8 4 0.2 4}      xdn_nand2 {nfet_01v8 4 0.2 4}
         xdn_nand3 {pfet_01v8 4 0.15 2}      xdn_nand4 {pfet_01v8 4 0.15 2}
-        xdn_dumpn {nfet_01v8 6 0.15 4}      xdn_dumpp {pfet_01v8 6 0.15 8}
-        xdrv_p_up_out_n {nfet_01v8 6 0.15 2}  xdrv_p_up_out_p {pfet_01v8 6 0.15 2}
-        xdrv_p_up_out_h {nfet_01v8 6 0.15 1}  xdrv_p_up_dump_n {nfet_01v8 6 0.15 2}
-        xdrv_p_up_dump_p {pfet_01v8 6 0.15 2} xdrv_p_up_dump_h {nfet_01v8 6 0.15 1}
-        xdrv_n_up_out_n {nfet_01v8 6 0.15 2}  xdrv_n_up_out_p {pfet_01v8 6 0.15 2}
-        xdrv_n_up_out_h {nfet_01v8 6 0.15 1}  xdrv_n_up_dump_n {nfet_01v8 6 0.15 2}
-        xdrv_n_up_dump_p {pfet_01v8 6 0.15 2} xdrv_n_up_dump_h {nfet_01v8 6 0.15 1}
-        xdrv_p_dn_out_h {nfet_01v8 6 0.15 16} xdrv_p_dn_out_l {nfet_01v8 6 0.15 1}
-        xdrv_p_dn_dump_h {nfet_01v8 6 0.15 16} xdrv_p_dn_dump_l {nfet_01v8 6 0.15 1}
-        xdrv_n_dn_out_h {nfet_01v8 6 0.15 16} xdrv_n_dn_out_l {nfet_01v8 6 0.15 1}
-        xdrv_n_dn_dump_h {nfet_01v8 6 0.15 16} xdrv_n_dn_dump_l {nfet_01v8 6 0.15 1}
+        xdn_dumpn {nfet_01v8 6 0.2 4}      xdn_dumpp {pfet_01v8 6 0.15 8}
+        xdrv_p_up_out_n {nfet_01v8 6 0.2 2}  xdrv_p_up_out_p {pfet_01v8 6 0.15 2}
+        xdrv_p_up_out_h {nfet_01v8 6 0.2 1}  xdrv_p_up_dump_n {nfet_01v8 6 0.2 2}
+        xdrv_p_up_dump_p {pfet_01v8 6 0.15 2} xdrv_p_up_dump_h {nfet_01v8 6 0.2 1}
+        xdrv_n_up_out_n {nfet_01v8 6 0.2 2}  xdrv_n_up_out_p {pfet_01v8 6 0.15 2}
+        xdrv_n_up_out_h {nfet_01v8 6 0.2 1}  xdrv_n_up_dump_n {nfet_01v8 6 0.2 2}
+        xdrv_n_up_dump_p {pfet_01v8 6 0.15 2} xdrv_n_up_dump_h {nfet_01v8 6 0.2 1}
+        xdrv_p_dn_out_h {nfet_01v8 6 0.2 16} xdrv_p_dn_out_l {nfet_01v8 6 0.2 1}
+        xdrv_p_dn_dump_h {nfet_01v8 6 0.2 16} xdrv_p_dn_dump_l {nfet_01v8 6 0.2 1}
+        xdrv_n_dn_out_h {nfet_01v8 6 0.2 16} xdrv_n_dn_out_l {nfet_01v8 6 0.2 1}
+        xdrv_n_dn_dump_h {nfet_01v8 6 0.2 16} xdrv_n_dn_dump_l {nfet_01v8 6 0.2 1}
         xres_vcp {pfet_01v8 10 10 3}        xres_vcpoff {nfet_01v8 10 10 3}
         xres_vcn {nfet_01v8 10 10 3}        xres_vcnoff {pfet_01v8 10 10 3}
         xclamp_p {pfet_01v8 5 1 2}          xclamp_n {nfet_01v8 4 1 1}
-        xsw_base {nfet_01v8 0.42 0.15 6}    xsw_trim0 {nfet_01v8 0.42 0.15 1}
-        xsw_trim1 {nfet_01v8 0.42 0.15 2}   xsw_trim2 {nfet_01v8 0.42 0.15 4}
+        xsw_base {nfet_01v8 0.42 0.2 6}    xsw_trim0 {nfet_01v8 0.42 0.2 1}
+        xsw_trim1 {nfet_01v8 0.42 0.2 2}   xsw_trim2 {nfet_01v8 0.42 0.2 4}
         xbias_p {pfet_01v8 4 1 2}
         xvcp_tri {pfet_01v8 3.8 2 1}
         xvcpoff_src {pfet_01v8 2 1 8}       xvcpoff_shift {nfet_01v8 10 1 32}

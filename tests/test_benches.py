@@ -112,8 +112,12 @@ def test_trim_refuses_wrong_tables():
         trim.figures(list(reversed(NOMINAL)))
 
 
+NEWTON_LOG = "newton op 1\nTotal iterations = 14\nnewton reset\nnewton dc 3\nTotal iterations = 36\n"
+
+
 def trim_files(folder, currents, leak=2e-9):
     header = ("ibias", "i(vp)", "i(vn)")
+    (folder / "run.log").write_text(NEWTON_LOG)
     for code, current in enumerate(currents):
         write_table(folder / f"trim_idle_{code}.txt", header, [(0.6, leak, -leak)])
         write_table(folder / f"trim_up_{code}.txt", header, [(0.6, leak + current, -leak - current)])
@@ -283,16 +287,17 @@ def test_pulse_gain_refuses_widths_that_do_not_straddle(tmp_path):
 
 # the whole post script
 
-def bench_folder(folder, mode="corner", gain_current=None):
+def bench_folder(folder, mode="long", gain_current=None):
     mismatch_files(folder)
     (folder / "mismatch_mode.txt").write_text(mode + "\n")
-    if mode == "corner":
+    (folder / "run.log").write_text(NEWTON_LOG)
+    if mode == "long":
         for code in (0, 7):
             for out in ("0.45", "0.9", "1.35"):
                 pulse_file(folder / f"mismatch_pulse_{code}_{out}.txt", current=gain_current or 80.5e-6)
 
 
-def test_mismatch_post_corner(tmp_path):
+def test_mismatch_post_long(tmp_path):
     bench_folder(tmp_path)
     run = run_post("mismatch.py", tmp_path)
     assert run.returncode == 0, run.stderr
@@ -304,18 +309,23 @@ def test_mismatch_post_corner(tmp_path):
     assert result["pulse_gain"] == pytest.approx(80.5 / 80, rel=3e-3)
 
 
-def test_mismatch_post_sample_needs_no_pulses(tmp_path):
-    bench_folder(tmp_path, mode="sample")
+def test_mismatch_post_short_needs_no_pulses_and_no_code_2(tmp_path):
+    bench_folder(tmp_path, mode="short")
+    for state in ("idle", "up", "dn"):
+        (tmp_path / f"mismatch_{state}_2.txt").unlink()
     run = run_post("mismatch.py", tmp_path)
     assert run.returncode == 0, run.stderr
     result = figures_of(run)
     assert "pulse_gain" not in result and "worst_pct" in result
+    assert (result["newton_first_op"], result["newton_per_point"], result["newton_stepping"]) == (14, 12, 0)
 
 
-@pytest.mark.parametrize("damage", ["mode", "pulse", "dc", "garbled_mode"])
+@pytest.mark.parametrize("damage", ["mode", "pulse", "dc", "garbled_mode", "log"])
 def test_mismatch_post_fails_on_missing_or_garbled_input(tmp_path, damage):
     bench_folder(tmp_path)
-    if damage == "mode":
+    if damage == "log":
+        (tmp_path / "run.log").write_text("newton op 1\n")
+    elif damage == "mode":
         (tmp_path / "mismatch_mode.txt").unlink()
     elif damage == "pulse":
         (tmp_path / "mismatch_pulse_7_1.35.txt").unlink()

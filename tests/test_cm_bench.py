@@ -11,7 +11,7 @@ import cm
 import supply
 from benchdata import BenchError
 
-from test_benches import figures_of, run_post, write_table  # noqa: E402
+from test_benches import NEWTON_LOG, figures_of, run_post, write_table  # noqa: E402
 
 STATES = ("idle", "up", "dn", "both")
 DC_COLUMNS = ("v-sweep", "v(outp)", "v(outn)", "i(vd)")
@@ -218,8 +218,10 @@ def test_ringing_refuses_a_short_transient():
 
 # the whole cm post script
 
-def cm_folder(folder, offsets=None, leak=2e-9, zeta=0.7):
+def cm_folder(folder, offsets=None, leak=2e-9, zeta=0.7, mode="corner"):
     cm_files(folder, offsets, leak)
+    (folder / "cm_mode.txt").write_text(mode + "\n")
+    (folder / "run.log").write_text(NEWTON_LOG)
     time, common = second_order(zeta)
     write_table(folder / "cm_ringing.txt", ("time", "cm"), list(zip(time, common)))
 
@@ -308,6 +310,7 @@ def test_supply_refuses_a_supply_that_sinks():
 
 def supply_files(folder, total=347.4e-6, source=81.2e-6, cmfb=0.1e-6):
     """the four operating points; i(vd) is the current into outp and i(vhold) into both outputs"""
+    (folder / "run.log").write_text(NEWTON_LOG)
     write_table(folder / "supply_cmfb.txt", ("ibias", "i(vdd)", "v(outp)", "v(outn)"), [(0.65, -total, 0.9, 0.9)])
     header = ("ibias", "i(vd)", "i(vhold)")
     write_table(folder / "supply_idle.txt", header, [(0.65, cmfb, 2 * cmfb)])
@@ -339,3 +342,39 @@ def test_supply_post_fails_on_missing_or_garbled_input(tmp_path, damage):
     else:
         path.write_text("ibias i(vd)\n0.65 -8.1e-5\n")
     assert_fails(run_post("supply.py", tmp_path), "supply.py", "supply_dn.txt")
+
+
+# forms of the cm bench
+
+def test_cm_post_sample_needs_no_ringing(tmp_path):
+    cm_folder(tmp_path, mode="sample")
+    (tmp_path / "cm_ringing.txt").unlink()
+    run = run_post("cm.py", tmp_path)
+    assert run.returncode == 0, run.stderr
+    result = figures_of(run)
+    assert "ringing_pct" not in result and "leak_na" in result
+
+
+def test_cm_post_long_reads_the_quarter_points(tmp_path):
+    cm_folder(tmp_path, mode="long")
+    for code in (2, 7):
+        for state in STATES:
+            rows = [(vd, 0.9 + vd / 2, 0.9 - vd / 2, 1e-9) for vd in (-1.0, -0.5, 0.0, 0.5, 1.0)]
+            if (state, code) == ("both", 7):
+                rows[3] = (0.5, 0.9 + 0.25 + 9e-3, 0.9 - 0.25 + 9e-3, 1e-9)
+            write_table(tmp_path / f"cm_{state}_{code}.txt", DC_COLUMNS, rows)
+    run = run_post("cm.py", tmp_path)
+    assert run.returncode == 0, run.stderr
+    result = figures_of(run)
+    assert result["error_mv"] == pytest.approx(9, rel=1e-6)
+    assert result["error_vd"] == 0.5
+    # the short form's files lack the quarter points
+    cm_folder(tmp_path, mode="long")
+    assert_fails(run_post("cm.py", tmp_path), "cm.py", "no point at Vd = -0.5, 0.5 V")
+
+
+@pytest.mark.parametrize("text", ["corners\n", ""])
+def test_cm_post_fails_on_an_unknown_mode(tmp_path, text):
+    cm_folder(tmp_path)
+    (tmp_path / "cm_mode.txt").write_text(text)
+    assert_fails(run_post("cm.py", tmp_path), "cm.py", "cm_mode.txt")

@@ -28,8 +28,7 @@ def agree(a, b):
 def both(tmp_path_factory):
     folder = tmp_path_factory.mktemp("cm_ringing")
     corner = cm_loop.corners()["tt"]
-    deck = (ROOT / "benches" / "cm.sp").read_text()
-    title, body = deck.split("\n", 1)
+    title, body = spice.bench("cm", "benches/long")
     spice.run(f"{title}\n{cm_loop.header(*corner)}.param vdd=1.8\n{spice.schematic()}{body}", folder / "transient")
     wave = read_columns(folder / "transient" / "cm_ringing.txt", ("time", "cm"))
     transient = cm.ringing(wave["time"], wave["cm"])[0]
@@ -43,7 +42,7 @@ def both(tmp_path_factory):
     frequency = numpy.concatenate([parts[0][0], parts[1][0][upper]])
     impedance = numpy.concatenate([parts[0][1], parts[1][1][upper]])
     predicted = cm_loop.predicted_ringing(frequency, impedance)
-    print(f"tt, schematic: ringing_pct {transient:.2f} % from the cm bench, {predicted:.2f} % from the .ac impedance")
+    print(f"tt, schematic: ringing_pct {transient:.2f} % from the long form of the cm bench, {predicted:.2f} % from the .ac impedance")
     return transient, predicted
 
 

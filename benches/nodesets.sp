@@ -1,0 +1,65 @@
+* initial guesses for the operating points of chargepump
+*
+* The kit's start-up file puts ngspice in HSPICE compatibility, where every point of a .dc sweep
+* is solved from a cold start like a fresh .op, and from the devices' junction defaults Newton
+* finds the block only through gmin stepping (doc/ci.rst, section Convergence). The ns parameters
+* start between the corners, the pmos rails and the nmos pair tails low and the nmos rails high,
+* and a bench replaces them with its first operating point. st_up and st_dn set the logic and the
+* cascode gates of a pump state, so a bench changes state with alterparam and reset. The trim
+* legs take no guess, because a guess of the wrong code stops Newton.
+
+.param st_up=0 st_dn=0
+
+* bias rails
+.param ns_vbp=0.60 ns_vcp=0.48 ns_vcpoff=1.19 ns_vbn=0.64 ns_vcn=0.91 ns_vcnoff=0.29
+.nodeset v(xdut.vbp)={ns_vbp} v(xdut.vcp)={ns_vcp} v(xdut.vcpoff)={ns_vcpoff}
+.nodeset v(xdut.vbn)={ns_vbn} v(xdut.vcn)={ns_vcn} v(xdut.vcnoff)={ns_vcnoff}
+
+* bias and trim
+.param nsb_bias_p=0.65 nsb_leg_base=0.69 nsb_mirror_p=1.59 nsb_pump_n=0.19 nsb_pump_p=1.63
+.param nsb_vcn_tri=0.17 nsb_vcp_tri=1.60
+.nodeset v(xdut.xbias.bias_p)={nsb_bias_p} v(xdut.xbias.leg_base)={nsb_leg_base}
+.nodeset v(xdut.xbias.mirror_p)={nsb_mirror_p} v(xdut.xbias.pump_n)={nsb_pump_n}
+.nodeset v(xdut.xbias.pump_p)={nsb_pump_p} v(xdut.xbias.vcn_tri)={nsb_vcn_tri}
+.nodeset v(xdut.xbias.vcp_tri)={nsb_vcp_tri}
+
+* common-mode feedback
+.param nsc_vb=0.49 nsc_fa_m=0.47 nsc_fa_tail=0.20 nsc_s2_m=0.63 nsc_s2_tail=0.18 nsc_pb=0.63
+.param nsc_gp=0.53 nsc_gn=0.78 nsc_d_p_1=1.73 nsc_d_n_1=0.07
+.param nsc_cm_sp_1=1.73 nsc_cm_sn_1=1.73 nsc_cs_p=1.47 nsc_cs_n=1.47
+.param nsc_cm_np_1=0.07 nsc_cm_nn_1=0.07 nsc_cn_p=0.32 nsc_cn_n=0.32
+.nodeset v(xdut.xcmfb.vb)={nsc_vb} v(xdut.xcmfb.fa_m)={nsc_fa_m} v(xdut.xcmfb.fa_tail)={nsc_fa_tail}
+.nodeset v(xdut.xcmfb.s2_m)={nsc_s2_m} v(xdut.xcmfb.s2_tail)={nsc_s2_tail} v(xdut.xcmfb.pb)={nsc_pb}
+.nodeset v(xdut.xcmfb.gp)={nsc_gp} v(xdut.xcmfb.gn)={nsc_gn}
+.nodeset v(xdut.xcmfb.d_p_1)={nsc_d_p_1} v(xdut.xcmfb.d_n_1)={nsc_d_n_1}
+.nodeset v(xdut.xcmfb.cm_sp_1)={nsc_cm_sp_1} v(xdut.xcmfb.cm_sn_1)={nsc_cm_sn_1}
+.nodeset v(xdut.xcmfb.cs_p)={nsc_cs_p} v(xdut.xcmfb.cs_n)={nsc_cs_n}
+.nodeset v(xdut.xcmfb.cm_np_1)={nsc_cm_np_1} v(xdut.xcmfb.cm_nn_1)={nsc_cm_nn_1}
+.nodeset v(xdut.xcmfb.cn_p)={nsc_cn_p} v(xdut.xcmfb.cn_n)={nsc_cn_n}
+
+* pump sources and dump node
+.param nsk_dump=0.69 nsk_s_p_up=1.59 nsk_s_n_up=1.59 nsk_s_p_dn=0.2 nsk_s_n_dn=0.2
+.nodeset v(xdut.xcore.dump)={nsk_dump}
+.nodeset v(xdut.xcore.s_p_up)={nsk_s_p_up} v(xdut.xcore.s_n_up)={nsk_s_n_up}
+.nodeset v(xdut.xcore.s_p_dn)={nsk_s_p_dn} v(xdut.xcore.s_n_dn)={nsk_s_n_dn}
+
+* steering logic; a stack node of the nand or nor gate is held only by leakage when both of its
+* devices are off
+.nodeset v(xdut.xcore.up_b)={1.8*(1-st_up)} v(xdut.xcore.up_d)={1.8*st_up}
+.nodeset v(xdut.xcore.up_out)={1.8*st_up} v(xdut.xcore.up_out_b)={1.8*(1-st_up)}
+.nodeset v(xdut.xcore.up_dump)={1.8*(1-st_up)} v(xdut.xcore.up_dump_b)={1.8*st_up}
+.nodeset v(xdut.xcore.up_nand)={0.03*(1-st_up)} v(xdut.xcore.up_nor)={1.8-0.14*st_up}
+.nodeset v(xdut.xcore.dn_b)={1.8*(1-st_dn)} v(xdut.xcore.dn_d)={1.8*st_dn}
+.nodeset v(xdut.xcore.dn_out)={1.8*st_dn} v(xdut.xcore.dn_out_b)={1.8*(1-st_dn)}
+.nodeset v(xdut.xcore.dn_dump)={1.8*(1-st_dn)} v(xdut.xcore.dn_dump_b)={1.8*st_dn}
+.nodeset v(xdut.xcore.dn_nand)={0.03*(1-st_dn)} v(xdut.xcore.dn_nor)={1.8-0.14*st_dn}
+
+* cascode gates, on at the cascode bias and off at the off level
+.nodeset v(xdut.xcore.g_p_up_out)={st_up*ns_vcp+(1-st_up)*ns_vcpoff}
+.nodeset v(xdut.xcore.g_p_up_dump)={st_up*ns_vcpoff+(1-st_up)*ns_vcp}
+.nodeset v(xdut.xcore.g_n_up_out)={st_dn*ns_vcp+(1-st_dn)*ns_vcpoff}
+.nodeset v(xdut.xcore.g_n_up_dump)={st_dn*ns_vcpoff+(1-st_dn)*ns_vcp}
+.nodeset v(xdut.xcore.g_p_dn_out)={st_dn*ns_vcn+(1-st_dn)*ns_vcnoff}
+.nodeset v(xdut.xcore.g_p_dn_dump)={st_dn*ns_vcnoff+(1-st_dn)*ns_vcn}
+.nodeset v(xdut.xcore.g_n_dn_out)={st_up*ns_vcn+(1-st_up)*ns_vcnoff}
+.nodeset v(xdut.xcore.g_n_dn_dump)={st_up*ns_vcnoff+(1-st_up)*ns_vcn}
