@@ -9,7 +9,7 @@ export PDK ?= sky130A
 
 .PHONY: all tools setup size tables netlist layout signoff compare characterise test clean
 
-all: size tables netlist layout signoff compare
+all: size tables netlist layout signoff
 
 tools:
 	@command -v tclsh >/dev/null || { echo "make: tclsh is missing (apt-get install tcl)" >&2; exit 1; }
@@ -70,29 +70,38 @@ layout: tools
 signoff: setup layout
 	signoff run signoff/chargepump.toml
 
-# predicted up/down mismatch against the Monte Carlo samples that signoff just ran
+# predicted up/down mismatch against the 30 Monte Carlo samples of the last sign-off; make
+# characterise holds it against 300
 compare: setup
 	$(PYTHON) checks/mismatch_compare.py build/netlists/report.txt build/signoff/chargepump/spec/mismatch
 
 # long forms of the benches and the short forms beside them, on the extracted block at the five
-# corners, outside CI; writes doc/characterisation.rst
+# corners, and the mismatch prediction against 300 Monte Carlo samples, outside CI; writes
+# doc/characterisation.rst
 SHORT_BENCHES = mismatch cm trim supply
 LONG_BENCHES = mismatch cm cm_range clamp
 COMPARED_BENCHES = mismatch cm
 
 characterise: setup layout
 	@mkdir -p build/characterise
-	@for bench in $(SHORT_BENCHES); do \
+	@status=0; \
+	signoff sim signoff/chargepump.toml mismatch --corner tt --samples 300 > build/characterise/mismatch_300.txt; \
+	tclsh bin/piloop netlist $(SPEC) --out build/characterise/netlists > build/characterise/netlist_report.txt || status=1; \
+	$(PYTHON) checks/mismatch_compare.py build/characterise/netlist_report.txt \
+		build/signoff/chargepump.sim.mismatch/spec/mismatch 300 > build/characterise/compare_prediction.txt || status=1; \
+	cat build/characterise/compare_prediction.txt; \
+	for bench in $(SHORT_BENCHES); do \
 		signoff sim signoff/chargepump.toml $$bench --samples 0 | tee build/characterise/short_$$bench.txt; \
-	done
-	@for bench in $(LONG_BENCHES); do \
+	done; \
+	for bench in $(LONG_BENCHES); do \
 		signoff sim signoff/characterise.toml $$bench --samples 0 | tee build/characterise/long_$$bench.txt; \
-	done
-	@status=0; for bench in $(COMPARED_BENCHES); do \
+	done; \
+	for bench in $(COMPARED_BENCHES); do \
 		$(PYTHON) checks/short_long.py build/signoff/chargepump.sim.$$bench/spec/values.csv \
 			build/signoff/chargepump-long.sim.$$bench/spec/values.csv > build/characterise/compare_$$bench.txt || status=1; \
 	done; \
-	$(PYTHON) checks/characterise.py $(foreach bench,$(COMPARED_BENCHES),--compare build/characterise/compare_$(bench).txt) || status=1; \
+	$(PYTHON) checks/characterise.py $(foreach bench,$(COMPARED_BENCHES),--compare build/characterise/compare_$(bench).txt) \
+		--compare build/characterise/compare_prediction.txt || status=1; \
 	exit $$status
 
 test: setup

@@ -9,9 +9,9 @@ SHARES = (-0.06, -0.03, 0.0, 0.03, 0.06)
 
 def dump_voltages(path):
     """{share of Ip: dump voltage} of one code"""
-    table = read_columns(path, ("share", "v(xdut.xcore.dump)"))
+    table = read_columns(path, ("share", "dump"))
     found = {}
-    for share, dump in zip(table["share"], table["v(xdut.xcore.dump)"]):
+    for share, dump in zip(table["share"], table["dump"]):
         held = [value for value in SHARES if abs(share - value) < 1e-9]
         if not held:
             raise BenchError(f"{path}: unexpected share {share:g}")

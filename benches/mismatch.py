@@ -3,8 +3,9 @@ import sys
 
 from benchdata import BenchError, newton, read_columns
 
-# codes of each form: the short form holds the ends of the code range, which bound the mismatch
-CODES_DC = {"short": (0, 7), "long": (0, 2, 7)}
+# codes of each form: the short form holds the ends of the code range, which bound the mismatch;
+# the long form reads the pulse gain at the corners only
+CODES_DC = {"short": (0, 7), "long": (0, 2, 7), "long_sample": (0, 2, 7)}
 CODES_PULSE = (0, 7)
 OUTPUTS_PULSE = ("0.45", "0.9", "1.35")
 PULSE_WIDTHS = (0.3e-9, 1e-9, 3e-9)
@@ -118,7 +119,7 @@ def main():
                 mode = handle.read().split()
         except OSError as error:
             raise BenchError(f"mismatch_mode.txt: {error.strerror}") from None
-        if mode not in (["short"], ["long"]):
+        if mode not in (["short"], ["long"], ["long_sample"]):
             raise BenchError(f"mismatch_mode.txt: unknown mode {' '.join(mode)}")
         form = mode[0]
 

@@ -3,9 +3,9 @@ xdut vdd vss up dn trim0 trim1 trim2 ibias outp outn chargepump
 vdd vdd 0 {vdd}
 vss vss 0 0
 ibias 0 ibias 10u
-vtrim0 trim0 0 1.8
-vtrim1 trim1 0 1.8
-vtrim2 trim2 0 1.8
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
 vup up 0 {1.8*st_up}
 vdn dn 0 {1.8*st_dn}
 
@@ -28,7 +28,6 @@ set wr_vecnames
 op
 echo newton op 1
 rusage totiter
-wrdata supply_cmfb.txt i(vdd) v(outp) v(outn)
 
 * guesses from the first operating point
 foreach node vbp vcp vcpoff vbn vcn vcnoff
@@ -48,6 +47,17 @@ foreach node dump s_p_up s_n_up s_p_dn s_n_dn
   alterparam nsk_$node = $&guess
 end
 
+* code 7, the outputs set by the CMFB
+reset
+echo newton reset
+alter vtrim0 dc = 1.8
+alter vtrim1 dc = 1.8
+alter vtrim2 dc = 1.8
+op
+echo newton op 1
+rusage totiter
+wrdata supply_cmfb.txt i(vdd) v(outp) v(outn)
+
 * outputs held at 0.9 V
 alterparam st_hold = 1e-3
 foreach state idle up dn
@@ -59,6 +69,9 @@ foreach state idle up dn
   alterparam st_dn = $&dn_on
   reset
   echo newton reset
+  alter vtrim0 dc = 1.8
+  alter vtrim1 dc = 1.8
+  alter vtrim2 dc = 1.8
   op
   echo newton op 1
   rusage totiter

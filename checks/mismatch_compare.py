@@ -1,4 +1,4 @@
-"""usage: python3 checks/mismatch_compare.py REPORT SAMPLES_FOLDER"""
+"""usage: python3 checks/mismatch_compare.py REPORT SAMPLES_FOLDER [SAMPLES]"""
 import glob
 import os
 import re
@@ -44,10 +44,10 @@ def sample_mismatch(folder):
     return (up - dn) / ((up + dn) / 2) * 100
 
 
-def measured(samples_folder):
+def measured(samples_folder, count=SAMPLES):
     folders = sorted(glob.glob(os.path.join(samples_folder, "tt_sample_*")))
-    if len(folders) != SAMPLES:
-        raise BenchError(f"{samples_folder}: {len(folders)} sample folders, not {SAMPLES}")
+    if len(folders) != count:
+        raise BenchError(f"{samples_folder}: {len(folders)} sample folders, not {count}")
     values = [sample_mismatch(folder) for folder in folders]
     return statistics.mean(values), statistics.stdev(values)
 
@@ -58,17 +58,22 @@ def compare(prediction, sigma):
 
 
 def main(argv):
-    if len(argv) != 3:
+    if len(argv) not in (3, 4):
         print(__doc__, file=sys.stderr)
         return 2
     try:
+        count = int(argv[3]) if len(argv) == 4 else SAMPLES
+    except ValueError:
+        print(f"mismatch_compare: sample count '{argv[3]}' is not a whole number", file=sys.stderr)
+        return 2
+    try:
         prediction = predicted(argv[1])
-        mean, sigma = measured(argv[2])
+        mean, sigma = measured(argv[2], count)
     except BenchError as error:
         print(f"mismatch_compare: {error}", file=sys.stderr)
         return 1
     ratio, close = compare(prediction, sigma)
-    print(f"predicted sigma {prediction:.4g} %, {SAMPLES} samples: mean {mean:.4g} %, sigma {sigma:.4g} %, "
+    print(f"predicted sigma {prediction:.4g} %, {count} samples: mean {mean:.4g} %, sigma {sigma:.4g} %, "
           f"ratio {ratio:.3f} ({'within' if close else 'outside'} {TOLERANCE * 100:.0f} %)")
     return 0 if close else 1
 

@@ -1,68 +1,96 @@
 CI and bench times
 ==================
 
-CI runs `bash .ci/run` from a clean clone. The script installs the apt packages it uses, checks that PDK_ROOT, ngspice, magic, netgen, klayout and signoff are there, runs `make test`, and then `make`, which writes the loop sizing, builds the netlists and layouts from source and runs `signoff run signoff/chargepump.toml` whole. It prints signoff/pending on the way out and fails when signoff fails. Piloop architecture, section Sign-off and CI, gives CI 60 minutes on a 2-core machine, and DR-9 of the design review asks for every bench to be timed on the extracted netlist on two cores before it joins CI.
+CI runs `bash .ci/run` from a clean clone. The script installs the apt packages it uses, checks that PDK_ROOT, ngspice, magic, netgen, klayout and signoff are there, runs `make test`, and then `make`, which writes the loop sizing, builds the tables, netlists and layouts from source and runs `signoff run signoff/chargepump.toml` whole. It prints signoff/pending on the way out and fails when signoff fails. Piloop architecture, section Sign-off and CI, gives CI 60 minutes on a 2-core machine, a DC sweep on the extracted block at most 20 Newton iterations a point and a run's first operating point at most 150, and asks for every bench to be timed on the extracted netlist on two cores before it joins CI.
 
-Tables and netlists
--------------------
+Convergence
+-----------
 
-`make` writes the device tables and the mismatch table into build/tables and the netlists into build/netlists before sign-off, and signoff compares them with the committed copies ([[rebuilt]] in signoff/chargepump.toml). A whole `taskset -c 0,1 tclsh bin/piloop tables --out build/tables/timing` took 93.0, 92.0 and 99.7 s in three runs on an otherwise idle 8-core machine on 24 December 2026, a median of 93.0 s. The same command with --mismatch took 162.3 s in one run, so the mismatch table adds about 70 s. That is under five minutes, so `make` regenerates it with the device tables. `tclsh bin/piloop netlist` takes about 1 s.
+Every operating point of the benches is found by Newton alone, from initial guesses that each bench includes from benches/nodesets.sp. The guesses are parameters. They start between the corners of the specification, and a bench replaces them with the node voltages of its own first operating point (the loops after "guesses from the first operating point" in each deck). The logic nodes and cascode gates of a pump state follow st_up and st_dn, so a bench changes the pump state with alterparam and reset, which reloads the guesses, and changes the trim code and the swept source with alter. Every deck echoes a label before each `rusage totiter`, and the post scripts print newton_first_op, newton_per_point (the worst analysis after the first operating point) and newton_stepping (gmin and source stepping notes in the log). Rows of the project's own in signoff/chargepump.toml hold the mismatch and cm benches to 150, 20 and 0 at every corner.
 
-Bench runs on two cores after the netlists from the tables
------------------------------------------------------------
-
-The netlists from the device tables have wider cascodes and sinks, and their extracted block has 1,551 transistor instances against 897, so every bench is slower. The decks that signoff wrote for the netlists of commit 94e5edf were run alone in their own folders with `taskset -c 0,1 ngspice -b run.sp` on the same idle machine, after the table runs above. The mismatch bench at tt took 139.3 s and the trim bench at tt 89.5 s, against 81.1 and 43.5 s for the hand design below and the plan's lines of 20 and 15 s. The whole spec stage of signoff took 1538 s on 8 cores against 577 s for the hand design, and the fault entry 655 s against 173 s. A whole CI run on two cores was not made for these netlists. Scaling the two-core stages of the hand design's run below (spec 2740 s, faults 570 s) by the ratios on 8 cores gives about 7,300 s and 2,200 s, or close to 2.8 h for the whole run, almost three times the plan's 60 minutes. This is an estimate, not a measurement.
-
-Bench runs on two cores for the hand design
--------------------------------------------
-
-Each run below is one ngspice run of the deck that signoff wrote for commit f4044c5 (run.sp and the extracted cells.spice in build/signoff/chargepump/spec/BENCH/RUN), copied to its own folder and run alone with `taskset -c 0,1 ngspice -b run.sp` on an otherwise idle 8-core machine. build/timing/run.sh, which is not committed, made the runs one after the other on 24 December 2026. Each run is one ngspice thread.
+The table gives the figures of the short forms on the extracted block of the working tree of commit 969b127 with the supply bench of the next commit, printed by `signoff sim signoff/chargepump.toml BENCH` (all corners, 30 samples for mismatch and cm) on an 8-core machine on 25 December 2026.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench and run
-     - Time (s)
-     - Line of the plan (s)
-   * - mismatch, tt
-     - 81.1
-     - 20
-   * - mismatch, ss_hot
-     - 71.9
-     - 20
-   * - mismatch, one Monte Carlo sample at tt (DC sweeps only)
-     - 42.6
-     - 20
-   * - trim, tt
-     - 43.5
-     - 15
-   * - trim, ss_hot
-     - 34.1
-     - 15
+   * - Bench
+     - First operating point, corners
+     - Per point, corners
+     - Per point, 30 samples
+     - Stepping
+   * - mismatch
+     - 15 to 16
+     - 13.3 to 15
+     - 14 to 23.7
+     - none
+   * - cm
+     - 15 to 19
+     - 14 to 16
+     - 14 to 20
+     - none
+   * - trim
+     - 15 to 16
+     - 14 to 15
+     -
+     - none
+   * - supply
+     - 15 to 19
+     - 13
+     -
+     - none
 
-Every bench is over its line, the mismatch bench by 3.6 to 4 times. A bench that grows past its line is to be shortened before anything else is added (Piloop architecture, section Sign-off and CI), so this is the first item of the next change that adds a bench.
+One sample of the mismatch bench, sample 20, reads 23.7 iterations a point, over the 20 that the plan sets for the corners. Its three sweeps of each code take 71 iterations for three points, each of them a cold start. The same sample holds the largest common-mode error of the cm bench (22.7 mV). The cause of its higher count was not separated. No row holds the samples, and tests/test_convergence_ngspice.py holds the schematic at tt.
 
-Where the time goes, read from the output files' times in the mismatch run at tt: reading the kit's models and the extracted netlist and the first operating point take 14 s, the nine DC sweeps of 11 points take 32 s, and the six transients of 702 ns take 35 s. A deck with only the operating point took 16.3 s on one core, almost all of it reading. The DC sweeps are slow because ngspice needs about 200 Newton iterations for each point of the extracted block (2,276 for one sweep of 11 points) and falls back to gmin stepping at 20 to 32 points of a run (counted in each run.log). The schematic netlist needs about 49 iterations a point. With the rails and bias held by ideal sources, removing the dump clamp from the schematic, or giving the dump node a nodeset, brought the first operating point from about 300 iterations with gmin stepping to about 80 without, so the dump node, held between the clamp's two diodes and the steered sinks, is one cause. The options reltol = 1e-4, abstol = 1e-10, vntol = 1e-5 and itl4 = 100 each left the sweep on the extracted block between 2,050 and 2,276 iterations and 23.6 to 28.2 s (the scripts of this study were run in build/conv and are not committed). The cause on the extracted block is not found.
+Cause. Three things added up, found by operating points of the extracted block and of the schematic, counted with `rusage totiter`, with scripts kept outside the project (not committed):
 
-Estimated share of the CI budget
---------------------------------
+1. The kit's start-up file, which signoff's .spiceinit repeats, sets ngbehavior=hsa. In HSPICE compatibility ngspice solves every point of a .dc sweep as a new operating point from the devices' junction defaults, as .op does, and does not start from the last point. cp_bias alone at tt took 371 iterations for its operating point and 371 for every point of a sweep of a source it does not see; without the compatibility mode it took 65 and 7.7. So a sweep costs a cold operating point per point, and a point can cost no more than 20 iterations only if a cold start from good guesses does.
+2. nfet_01v8 shorter than 0.2 um stops Newton when it is on with a small drain-source voltage at the cold corners. One device with its gate at 1.8 V and its drain through 1 MOhm to 1.8 V took 133 iterations and gmin stepping at ff_cold for W = 4 and L = 0.15 um, and 10 iterations at L = 0.2 um. Over W = 1 to 12 um, L = 0.15 um failed at every width at ff_cold and from 5 um at fs_cold, and L = 0.18 um failed at ff_cold for 5, 7, 8, 10 and 12 um. L = 0.2, 0.25, 0.3 and 0.5 um took at most 11 iterations at all five corners, and pfet_01v8 took at most 8 at every length. Two inverters of the steering logic at ff_cold, input high, took 135 iterations and gmin stepping. Every gate of the steering logic, every driver and every trim switch had such a device.
+3. From the junction defaults Newton does not find the bias rails and the common-mode amplifier. The NMOS pump bias diode alone, cascoded and fed by the PMOS mirror with its rails held by sources, took over 1,000 iterations without converging at tt, and 10 with a guess on vbn alone. On the schematic at tt, with good guesses elsewhere, a guess 0.15 V high on vbp or on vcp brought the first operating point from 28 iterations back to gmin stepping. At fs_cold a guess of 0.25 V for the driver pair's tail (exact 0.18 V) did the same to the cm bench, and one of 0.65 V for bias_p (exact 0.58 V) to the supply bench at code 7. The stack nodes of the steering nand and nor gates are held only by leakage while both of their devices are off; a guess on them alone took an operating point at ss_hot from 28 iterations to 16. A guess of the wrong trim code on a trim leg stopped Newton at every corner, so the legs take none.
 
-From the times above, on two cores running two benches at once: five corners of both benches take about (5 x 76 + 5 x 39) / 2 = 290 s against the plan's 20 min for all benches at five corners, and the 30 Monte Carlo samples of the mismatch bench take about 30 x 43 / 2 = 640 s against the plan's 9 min for 30 samples of two DC benches, which they exceed alone. These two lines are estimates from single runs, not measured as a whole.
+The bisection of the issue (cp_bias without its NMOS cascode-bias generator, the common-mode amplifier under forced outputs) found the parts where 2 and 3 meet. Each of the changes it lists left the count within 10 % because none of them touched the cold start of every point.
 
-Whole CI run
+Mend. In the design, every nfet_01v8 of the steering logic, the cascode drivers and the trim switches is drawn at L = 0.2 um in place of 0.15 um, with the same widths (piloop/pump.tcl, netlists/cp_core.spice and cp_bias.spice). In the benches, the guesses of benches/nodesets.sp. The first-operating-point defaults lean the way that Newton recovers from: the pmos rails (vbp, vcp, bias_p) and the nmos pair tails low, the nmos rails (vbn, vcn) high. No tolerance, gmin or solver option was changed.
+
+tests/test_convergence_ngspice.py runs the short mismatch bench on the committed netlists at tt and fails above 150 iterations for the first operating point, above 20 a point or on any stepping. It read 10 and 9.3.
+
+Short and long forms
+--------------------
+
+The benches in signoff/chargepump.toml are short forms. Each keeps the points that decide its rows. The long forms in benches/long/, listed in signoff/characterise.toml, hold the full sweeps and the figures that no row judges. `make characterise` runs both forms with `signoff sim` on the extracted block at the five corners, holds each row's worst of the short form against the long form's with checks/short_long.py (a tenth of the row's limit), and writes doc/characterisation.rst.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Short form, in CI
+     - Long form, outside CI
+   * - mismatch
+     - codes 0 and 7; outputs at 0.4, 0.9 and 1.4 V; idle, up and dn
+     - codes 0, 2 and 7; outputs from 0.4 to 1.4 V in 0.1 V; pulse gain at codes 0 and 7 and outputs of 0.45, 0.9 and 1.35 V
+   * - cm
+     - codes 2 and 7; Vd of -1, 0 and +1 V; idle, up, dn and both; ringing with steps of 50 ns, corners only
+     - Vd from -1 to +1 V in 0.5 V; ringing with steps of 10 ns
+   * - trim
+     - all eight codes, idle, up and dn
+     - the same
+   * - supply
+     - code 7, outputs by the CMFB, then held with idle, up and dn
+     - the same
+   * - cm_range
+     -
+     - common-mode loads of 1, 2.5 and 5 uA drawn from and pushed into both outputs, idle, code 7
+   * - clamp
+     -
+     - dump voltage with the sinks 3 % and 6 % strong and weak, idle, codes 0 and 7
+
+The worst mismatch lies at code 7 and an output of 1.4 V at every corner, and in every one of the 30 samples at an end of the range (0.4 or 1.4 V) at code 0 or 7. The long and the short form gave the same figure in each of the 30 samples and at each corner (signoff sim of both forms on the tree of commit 969b127). At ff_cold the ringing reads 6.17 % with steps of 50 ns and 6.06 % with 10 ns; the error and leak figures of the two cm forms are the same at every corner and in every sample.
+
+Mismatch samples after the netlist change
+-----------------------------------------
+
+The change of the logic lengths moved the Monte Carlo figures of the mismatch and cm benches, though neither bench reads those devices. The extracted netlist lists the devices in another order, so each of the 30 fixed seeds hands its draws to other devices. updown_mismatch_mc reads 2.07 % (mean plus 3 sigma) against 3.14 % in the run of 94e5edf, the outp half's signed mismatch at code 7 and 0.9 V has a sigma of 0.527 % against 0.851 %, and cm_leak_mc reads -2.76 and +2.73 nA against -3.48 and +3.35 nA. The old mismatch bench, run on the new netlist for sample 1, gave 0.654 % where the new bench gave 0.655 %, and the corner tt reads -0.332 % on the old extracted netlist and -0.330 % on the new one, so the benches do not cause the move.
+
+Earlier runs
 ------------
 
-The stop check of this project ran CI on commit f4044c5 and reported it passing in 851 s; that machine's core count was not recorded.
-
-A whole `bash .ci/run` from a clean clone of commit d3c5233, run under `env -i` with an empty HOME, the system PATH and PDK_ROOT only, and pinned to two cores with `taskset -c 0,1` on an otherwise idle machine, exited 0 after 3395 s (56.6 min), under the 60 minute line of Piloop architecture, section Sign-off and CI. Of that, `make test` reported 203 passed, 3 failed (the three cases listed in tests/misses); signoff took drc 42 s, lvs 8 s, pex 8 s, the spec rows 2740 s (5 of 16 judged, the others pending rows of later issues) and the fault 570 s, and ended in SIGNOFF OPEN. The margin under the line is 3.4 minutes, and every later bench adds to it, so the bench times above have to come down before the CMFB and loop benches land.
-
-Whole CI run with the common-mode feedback
-------------------------------------------
-
-A whole `bash .ci/run` from a clean clone of commit 2497a3b beside the project, under `env -i` with an empty HOME, the system PATH and PDK_ROOT only, on an 8-core machine shared with two idle helpers, was started at 20:42 on 24 December 2026. `make test` gave "451 passed, 8 failed", the eight cases listed in tests/misses. signoff passed lock, rebuilt (16 of 16), drc (55 s), lvs (12 s) and pex (12 s). The spec stage took 3335 s, about twice the 1538 s before cp_cmfb, because every bench now carries the extracted cp_cmfb and the cm bench adds 35 runs. It ended in ERROR: 3 of the 30 Monte Carlo runs of the cm bench (samples 2, 17 and 29) were voided by ngspice, whose first Newton iterations of an operating point drove a sense resistor segment past 1e150 V and printed an "out of range" error. Commit befdb19 then set rshunt = 1e15 Ohm in benches/cm.sp. The three voided decks, rerun alone with that option from the folders signoff wrote, completed; the next run below shows that this was not a fix. In the same run the fault entries cmfb_sense_open (cm_error 414.7 to 494.9 mV under the patch) and cmfb_sense_open_lvs (lvs fails on cp_cmfb and chargepump) were caught. The cm bench was not timed alone on two cores, so DR-9's rule for a new bench is not met.
-
-The CI run of this project on commit 98c47cb failed after 6295 s (exit 2); the part of its output that the issue tracker keeps does not show the failing check. A whole `bash .ci/run` from a clean clone of the same commit, under `env -i` with an empty HOME on the same 8-core machine, was started at 00:02 on 25 December 2026 and stopped at 01:03, once the cm bench had finished, because cm_leak_mc had already failed. `make test` gave "451 passed, 8 failed" as before; lock, rebuilt, drc (64 s), lvs (14 s) and pex passed. In the cm bench, 12 of the 30 Monte Carlo samples (4, 5, 6, 7, 8, 12, 13, 16, 17, 20, 23 and 27) had one to three points with about 1 mA through the floating source vd and an output up to 0.6 V beyond a rail, among them a leak of -4997 nA in sample 5. No element of the block carries 1 mA: these are false solutions, which the kit's res_xhigh_po body allows because its resistance falls with the voltage across it and goes negative near 1 kV. All but one came from an analysis started from the last solution of another pump state or code, or 1 V along a sweep; in sample 13 the run's first analysis had them too, so rshunt, the one change since the run of 2497a3b, had a part, and which of the two set them off was not separated. A fresh operating point of the same state of sample 5, run alone with rshunt but without signoff's .spiceinit, gave 0.913 V of common mode and -14.8 nA.
-
-benches/cm.sp now drops rshunt, starts every analysis from a fresh operating point (the pump state and trim code are parameters, set by alterparam and followed by reset) and sets noopiter, which goes to gmin stepping at once. cm.py refuses a point with more than 0.5 mA through vd. The 35 decks that signoff wrote in that run were rebuilt with the new bench body and run in their own folders, 8 at a time, with signoff's .spiceinit, and cm.py run on each (the scripts that rebuilt and ran them were kept outside the project and are not committed). No run printed an error or a refused point. The figures of the corners are those of the run of 2497a3b to within 0.002 mV of error and 0.0001 percentage points of ringing. Over the 30 samples, leak_na has a mean of -0.064 nA and a sigma of 1.138 nA, so mean minus and plus 3 sigma are -3.48 and +3.35 nA against 5 nA; error_mv reads 2.41 to 23.74 mV, over 20 mV in sample 23 only (cm_error_mc stays pending). Each run took 185 to 276 s with eight at once. The same fix without noopiter (reset only) was run on 14 samples; samples 2, 17 and 29 then printed the "out of range" error again, and none of the 14 had a refused point.
-
-A whole `bash .ci/run` from a clean clone of commit d9875c9 beside the project, under `env -i` with an empty HOME, the system PATH and PDK_ROOT only, on the same 8-core machine, started at 01:38 on 25 December 2026, exited 0 after 5631 s with SIGNOFF OPEN. `make test` gave "456 passed, 8 failed", the eight cases listed in tests/misses. signoff passed lock, rebuilt (16 of 16), drc (58 s), lvs (10 s), pex (10 s) and faults (3 of 3, 2232 s); spec was OPEN after 3191 s, 8 of 17 items passed, every failing item on signoff/pending. All 35 cm runs completed with the figures of the rebuilt decks above, and cm_leak_mc read -3.479 nA at its worse end against 5 nA. Under the fault patch cmfb_sense_open, cm_error read 414.7 to 494.9 mV at the five corners. The fault stage took 2232 s against 641 s in the run of 2497a3b, most of it one run of cascode_undersized at fs_cold left alone at the end; that run's time was not broken down. No run was made on two cores.
+The clean-clone CI runs of commits 2497a3b, 98c47cb and d9875c9 on an 8-core machine took 5,424 s (stopped), 6,295 s (failed) and 5,631 s. Every DC point of their benches needed gmin stepping, the mismatch bench took 139 s at tt on two cores and each cm run 185 to 276 s. A whole run of commit d3c5233 on two cores took 3,395 s, before cp_cmfb was drawn.

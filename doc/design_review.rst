@@ -161,3 +161,33 @@ cp_cmfb departs from the form of Piloop architecture, section Common-mode feedba
      - Reported against the Layout table in doc/sizing.rst.
 
 The review found no fault in the leak of SR-1 (mean 0.29 nA, sigma 1.27 nA over its own 30 samples), in the differential capacitance across the outputs, in the coupling-capacitor mismatch or in the supply current (184 to 199 uA over the corners against 300 uA).
+
+Review of the landed block
+--------------------------
+
+A second reading of the landed pump and common-mode feedback, listed in Design review of the plan as RR-1 to RR-3, ran a clean clone's CI, the mismatch deck that signoff wrote at tt and the layouts built from source.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Status
+   * - RR-1
+     - serious
+     - Whole CI took 5,424 and 5,631 s on 8 cores against 60 minutes on two, and every bench was 5 to 10 times over its line.
+     - Short forms in CI and long forms in `make characterise`, the short form's worst held against the long form's by checks/short_long.py.
+     - Short and long forms built (doc/ci.rst, section Short and long forms). Bench and CI times on two cores in doc/ci.rst. The pending row piloop:ci:two_core_hour stays until a two-core run ends within 60 minutes.
+   * - RR-2
+     - serious
+     - On the extracted block every DC point fell back to gmin stepping: 236 Newton iterations for the mismatch deck's first operating point and 2,534 for one sweep of 11 points.
+     - The cause found and mended in the design or the bench.
+     - Done. HSPICE compatibility solves every .dc point from a cold start, nfet_01v8 shorter than 0.2 um stops Newton at the cold corners, and the bias rails and common-mode amplifier need guesses (doc/ci.rst, section Convergence). The nfets of logic, drivers and trim switches are 0.2 um long and every bench includes benches/nodesets.sp. Rows of the project's own hold the mismatch and cm benches to 150 iterations for the first operating point, 20 a point and no stepping at every corner; tests/test_convergence_ngspice.py holds the schematic at tt.
+   * - RR-3
+     - serious
+     - The common-mode loop reaches about 2.5 uA of correction against 5 uA, cm_error_mc reads 23.7 mV in one sample, and 3 of 30 samples ring past 20 % at rest.
+     - Quiescent current by a ratio, range devices off at rest, a DC path at every amplifier node; rows cm_range and cm_ringing_mc.
+     - Open, with DR-12 to DR-17. The long form cm_range reads the error under common-mode loads at every corner. cm_range and cm_ringing_mc stand on signoff/pending.

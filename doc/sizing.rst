@@ -368,7 +368,7 @@ Every matched device is drawn in fingers of one width and length, so the kit's m
 Trim
 ----
 
-The ibias diode is four fingers of 2.5 uA. The base leg of six fingers is always on, and trim0 to trim2 add one, two and four fingers, so the current into vbp is (6 + code) x 2.5 uA. The pump bias diode xpump_p is 2/5 of an up source, so Ip = (6 + code) x 6.25 uA, 37.5 uA at code 0 and 81.25 uA at code 7 (Piloop architecture, section Trim). The legs are 2 um long, so their drain voltage, which is vbp less the switch drop, changes their current by well under 0.1 % between codes. Each leg finger has its own switch finger of minimum size, so every leg sees the same drop, about 13 mV. A 2 um switch finger gave a drop of 3 mV, and at that drop ngspice needed a few hundred Newton iterations for every point of a DC sweep.
+The ibias diode is four fingers of 2.5 uA. The base leg of six fingers is always on, and trim0 to trim2 add one, two and four fingers, so the current into vbp is (6 + code) x 2.5 uA. The pump bias diode xpump_p is 2/5 of an up source, so Ip = (6 + code) x 6.25 uA, 37.5 uA at code 0 and 81.25 uA at code 7 (Piloop architecture, section Trim). The legs are 2 um long, so their drain voltage, which is vbp less the switch drop, changes their current by well under 0.1 % between codes. Each leg finger has its own switch finger of minimum size, so every leg sees the same drop, about 13 mV. A 2 um switch finger gave a drop of 3 mV, and at that drop ngspice needed a few hundred Newton iterations for every point of a DC sweep. That came from the switch's length of 0.15 um, and the switches are now 0.2 um long (doc/ci.rst, section Convergence).
 
 Steering logic and drivers
 --------------------------
@@ -378,6 +378,8 @@ up and dn each pass two inverters (up_d is up delayed). The output steering sign
 The PMOS cascode gates are pulled down to vcp by an nfet and up to vcpoff by a pfet, helped by an nfet whose gate takes the complement, because a pfet whose source sits at vcpoff (1.0 to 1.2 V) has little gate drive at ss and -40 C. The NMOS cascode gates are pulled up to vcn and down to vcnoff by nfets. A pfet cannot pass vcn, which lies 0.8 to 1.0 V above vss, so the pull-up is an nfet whose conductance at that source voltage is small at the cold corners, and it is large (16 fingers of 6 um). The hand design kept the NMOS cascodes small (W = 20 um) for this pull-up. The tables now make them 90 um wide for their 0.12 V budget, and the drivers were not resized with them (see Pulse gain).
 
 Each output carries two feedthrough dummies, half an output cascode each, with source and drain on the output and the gate on the dump gate of the same source, which moves the other way.
+
+Every nfet of the logic, the drivers and the trim switches is 0.2 um long, the widths unchanged. At 0.15 um the kit's model of nfet_01v8 does not let Newton find an on device with a small drain-source voltage at ff and fs at -40 C, which every logic gate at rest is, so no operating point of the block converged there without gmin stepping (doc/ci.rst, section Convergence). The longer devices are slower; the pulse gain below shows what that cost.
 
 Bias rails
 ----------
@@ -570,7 +572,7 @@ Results after extraction
 
 The worst mismatch lies at code 7 with an output at 1.4 V at every corner. trim.monotonic is 1 at every corner. Over the 30 samples the mismatch row reads a mean plus 3 sigma of 3.14 % against 6 %. The hand design of the earlier issue read 1.00 to 1.46 % at the corners and 3.93 % over the samples.
 
-The mismatch table's prediction was held against these samples by `python3 checks/mismatch_compare.py REPORT build/signoff/chargepump/spec/mismatch`, with REPORT the output of `tclsh bin/piloop netlist`. It takes the signed up/down mismatch of the outp half at code 7 and an output of 0.9 V in each sample. The 30 samples give a sigma of 0.851 % (mean -0.10 %) against the predicted 0.820 %, a ratio of 1.037. `make` runs the same comparison after every sign-off and fails past 30 %.
+The mismatch table's prediction was held against these samples by `python3 checks/mismatch_compare.py REPORT build/signoff/chargepump/spec/mismatch`, with REPORT the output of `tclsh bin/piloop netlist`. It takes the signed up/down mismatch of the outp half at code 7 and an output of 0.9 V in each sample. The 30 samples gave a sigma of 0.851 % (mean -0.10 %) against the predicted 0.820 %, a ratio of 1.037. After the nfets of the logic moved to 0.2 um, the extracted netlist lists its devices in another order and the same 30 seeds give 0.527 % (mean -0.42 %), a ratio of 0.642, while the first 153 of 300 samples give 0.695 %, a ratio of 0.85 (doc/ci.rst, section Mismatch samples after the netlist change). Five consecutive sets of 30 of those samples read 0.53 to 0.86 %, so 30 samples cannot hold the prediction to 30 %. `make characterise` holds it to 30 % against 300 samples, and `make compare` prints the comparison for the 30 samples of the last sign-off.
 
 Pulse gain
 ----------
@@ -594,6 +596,8 @@ The mismatch bench gives the pulse gain from up pulses 100 ns apart, as in lock,
      - 0.977 to 1.042
 
 The 5 % of the plan is met at no corner for 0.3 ns, at some corners for 1 ns, and for 3 ns everywhere but one sink figure of 1.042. The hand design of the earlier issue read 0.767 to 1.377 at 0.3 ns, 0.927 to 1.086 at 1 ns and 0.978 to 1.086 at 3 ns. The cascodes from the tables are three and four and a half times wider, and the drivers and rails were not resized with them. The cause is the source node (s_p_up and the others). While the two cascodes of a source hand the current over, that node moves, by the split of the current between them, by the cascode's drain-induced barrier lowering when its drain moves from the dump node to the output, and, on the sinks, by the slow last tens of mV of the NMOS cascode gate, whose nfet pull-up has little overdrive at vcn. The node then settles through the conducting cascode with a time constant of its capacitance over the cascode's gm, 0.1 to 0.4 ns for the 0.2 to 0.3 pF that the extracted sources, cascodes and wiring give it, and the charge of that settling is still arriving at 0.25 to 0.35 ns. The deviation falls with the node capacitance, so smaller sources would help, but the sources are sized by matching and headroom. A separate study, whose scripts are not committed, ran more than 40 size sets of drivers, logic, cascodes, rails and reservoirs on the schematic with junction areas added. The sizes drawn here are the best of them that keeps the 2 um sources, and on that schematic they moved the 1 ns figures from 0.87 to 1.03 to 0.94 to 1.07. A set with 0.5 um sources came to 0.92 to 1.18 at 0.3 ns. Its sources have an eighth of the area, and the estimate of the Matching section then gives a Monte Carlo figure of about 8 %, over the row's 6 %, so it was not drawn. That set was not simulated in Monte Carlo.
+
+With the nfets of the logic and drivers at 0.2 um, the long form of the mismatch bench (`make characterise`, doc/characterisation.rst) reads pulse gains of 0.695 to 1.359 over all widths, codes, outputs and corners, against 0.704 to 1.263 in the table above. On the schematic at tt the figure farthest from 1 moved from 1.279 to 1.332, and the same nfets made 4/3 as wide gave 1.342, so width does not buy the speed back. These schematic runs were made with scripts outside the project (not committed).
 
 Steering against a series switch
 --------------------------------

@@ -101,3 +101,11 @@ def test_main_exit_status(tmp_path):
     assert compare.main(["x", str(good), str(folder)]) == 0
     bad = report(tmp_path, f"up/down mismatch at tt, code 7: sigma {sigma * 2:.4g} %\n")
     assert compare.main(["x", str(bad), str(folder)]) == 1
+
+
+@pytest.mark.parametrize("count, status", [("29", 0), ("30", 1), ("many", 2)])
+def test_main_takes_the_sample_count(tmp_path, count, status):
+    folder = samples(tmp_path / "samples", SPREAD[:29])
+    sigma = statistics.stdev(SPREAD[:29])
+    good = report(tmp_path, f"up/down mismatch at tt, code 7: sigma {sigma:.4g} %\n")
+    assert compare.main(["x", str(good), str(folder), count]) == status

@@ -75,7 +75,7 @@ def clamp_folder(folder, dumps=None):
     dumps = dumps or {}
     for code in (0, 7):
         rows = [(share, dumps.get((code, share), 0.68 + share)) for share in (-0.06, -0.03, 0.0, 0.03, 0.06)]
-        write_table(folder / f"clamp_{code}.txt", ("share", "v(xdut.xcore.dump)"), rows)
+        write_table(folder / f"clamp_{code}.txt", ("share", "dump"), rows)
     log(folder / "run.log", FIRST)
 
 
@@ -99,11 +99,11 @@ def test_clamp_fails_on_missing_or_garbled_input(tmp_path, damage):
     if damage == "missing":
         path.unlink()
     elif damage == "garbled":
-        path.write_text("share v(xdut.xcore.dump)\n-0.06 0.7\n-0.03 zero\n")
+        path.write_text("share dump\n-0.06 0.7\n-0.03 zero\n")
     elif damage == "short":
-        write_table(path, ("share", "v(xdut.xcore.dump)"), [(-0.06, 0.7), (0.0, 0.68)])
+        write_table(path, ("share", "dump"), [(-0.06, 0.7), (0.0, 0.68)])
     else:
-        write_table(path, ("share", "v(xdut.xcore.dump)"),
+        write_table(path, ("share", "dump"),
                     [(share, 0.68) for share in (-0.06, -0.03, 0.0, 0.03, 0.06, 0.09)])
     run = run_post("clamp.py", tmp_path)
     assert run.returncode != 0

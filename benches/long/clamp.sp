@@ -51,7 +51,7 @@ foreach code 0 7
   alter vtrim0 dc = $&bit0
   alter vtrim1 dc = $&bit1
   alter vtrim2 dc = $&bit2
-  echo "share v(xdut.xcore.dump)" > clamp_{$code}.txt
+  echo "share dump" > clamp_{$code}.txt
   foreach share -0.06 -0.03 0 0.03 0.06
     let offset = $share * (6 + $code) * 6.25e-6
     alter ioffset_p dc = $&offset

@@ -3,9 +3,9 @@ xdut vdd vss up dn trim0 trim1 trim2 ibias outp outn chargepump
 vdd vdd 0 {vdd}
 vss vss 0 0
 ibias 0 ibias 10u
-vtrim0 trim0 0 1.8
-vtrim1 trim1 0 1.8
-vtrim2 trim2 0 1.8
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
 vup up 0 0
 vdn dn 0 0
 vd outp outn 0
@@ -44,6 +44,9 @@ end
 * drawn from and pushed into both outputs, idle pump at code 7
 reset
 echo newton reset
+alter vtrim0 dc = 1.8
+alter vtrim1 dc = 1.8
+alter vtrim2 dc = 1.8
 echo "load v(outp) v(outn)" > cm_range.txt
 foreach load -5e-6 -2.5e-6 -1e-6 0 1e-6 2.5e-6 5e-6
   alter iload_p dc = $load

@@ -32,16 +32,24 @@ fcharge_n 0 charge_n vn 1
 ccharge_n charge_n 0 1p
 rcharge_n charge_n 0 1g
 
+* 1 in Monte Carlo samples, which skip the pulses
+vsample sample 0 {MC_MM_SWITCH}
+
 .include benches/nodesets.sp
 .option klu
 
 .control
 set wr_singlescale
 set wr_vecnames
-echo long > mismatch_mode.txt
 op
 echo newton op 1
 rusage totiter
+let sample = v(sample)
+if sample < 0.5
+  echo long > mismatch_mode.txt
+else
+  echo long_sample > mismatch_mode.txt
+end
 
 * guesses from the first operating point
 foreach node vbp vcp vcpoff vbn vcn vcnoff
@@ -85,20 +93,22 @@ foreach state idle up dn
 end
 
 * pulse gain at the ends of the code range and three outputs, from the idle pump
-alterparam st_up = 0
-alterparam st_dn = 0
-reset
-foreach code 0 7
-  let bit0 = 1.8 * ($code - 2 * floor($code / 2))
-  let bit1 = 1.8 * (floor($code / 2) - 2 * floor($code / 4))
-  let bit2 = 1.8 * floor($code / 4)
-  alter vtrim0 dc = $&bit0
-  alter vtrim1 dc = $&bit1
-  alter vtrim2 dc = $&bit2
-  foreach out 0.45 0.9 1.35
-    alter vp dc = $out
-    tran 1n 702n
-    wrdata mismatch_pulse_{$code}_{$out}.txt v(up) v(charge_p) v(charge_n)
+if sample < 0.5
+  alterparam st_up = 0
+  alterparam st_dn = 0
+  reset
+  foreach code 0 7
+    let bit0 = 1.8 * ($code - 2 * floor($code / 2))
+    let bit1 = 1.8 * (floor($code / 2) - 2 * floor($code / 4))
+    let bit2 = 1.8 * floor($code / 4)
+    alter vtrim0 dc = $&bit0
+    alter vtrim1 dc = $&bit1
+    alter vtrim2 dc = $&bit2
+    foreach out 0.45 0.9 1.35
+      alter vp dc = $out
+      tran 1n 702n
+      wrdata mismatch_pulse_{$code}_{$out}.txt v(up) v(charge_p) v(charge_n)
+    end
   end
 end
 .endc

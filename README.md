@@ -24,6 +24,12 @@ sizes the loop of a SPEC, a Tcl file of `set` lines in SI units, and prints one 
 
 `chargepump` is drawn from the SPICE netlists in netlists/ (cp_core, cp_bias, the common-mode feedback cp_cmfb and the top cell), written by `bin/piloop netlist` from templates/, and Magic Tcl generators in layout/, which take every device's size from netlists/sizes.txt. The benches in benches/ are ngspice decks with Python post scripts. `python3 checks/cm_loop.py [--ringing]` gives the common-mode loop's crossover and phase margin at every corner of the specification, on the schematic. doc/sizing.rst is the sizing manual and doc/design_review.rst the project's review table.
 
+## Characterisation
+
+    make characterise
+
+runs the long form of each bench (benches/long/, listed in signoff/characterise.toml) and the short form from signoff/chargepump.toml with `signoff sim` on the extracted block at the five corners, outside CI. It holds the short form's worst of each row against the long form's with `checks/short_long.py`, within a tenth of the row's limit, and writes doc/characterisation.rst. Every bench includes the initial guesses of benches/nodesets.sp and prints its Newton iteration counts. doc/ci.rst gives the reasons and the bench times.
+
 ## Sign-off
 
 Sign-off is the `signoff` command, configured in signoff/chargepump.toml, which includes the locked specification signoff/chargepump.limits.toml. The specification is a copy of the locked file and is never edited here. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on signoff/pending, the list of rows, cells, faults and views not yet met or built, which CI prints on every run.
