@@ -63,3 +63,67 @@
 .nodeset v(xdut.xcore.g_p_dn_dump)={st_dn*ns_vcnoff+(1-st_dn)*ns_vcn}
 .nodeset v(xdut.xcore.g_n_dn_out)={st_up*ns_vcn+(1-st_up)*ns_vcnoff}
 .nodeset v(xdut.xcore.g_n_dn_dump)={st_up*ns_vcnoff+(1-st_up)*ns_vcn}
+
+* every guessed node also hangs from ground through 1e15 Ohm, a thousandth of the gmin that ngspice
+* puts across each junction. The extracted block of a layout fault names only the nets labelled in
+* the top cell, and ngspice stops on a guess given by a parameter at a node that does not exist.
+ranchor_vbp xdut.vbp 0 1e15
+ranchor_vcp xdut.vcp 0 1e15
+ranchor_vcpoff xdut.vcpoff 0 1e15
+ranchor_vbn xdut.vbn 0 1e15
+ranchor_vcn xdut.vcn 0 1e15
+ranchor_vcnoff xdut.vcnoff 0 1e15
+ranchor_xbias_bias_p xdut.xbias.bias_p 0 1e15
+ranchor_xbias_leg_base xdut.xbias.leg_base 0 1e15
+ranchor_xbias_mirror_p xdut.xbias.mirror_p 0 1e15
+ranchor_xbias_pump_n xdut.xbias.pump_n 0 1e15
+ranchor_xbias_pump_p xdut.xbias.pump_p 0 1e15
+ranchor_xbias_vcn_tri xdut.xbias.vcn_tri 0 1e15
+ranchor_xbias_vcp_tri xdut.xbias.vcp_tri 0 1e15
+ranchor_xcmfb_vb xdut.xcmfb.vb 0 1e15
+ranchor_xcmfb_fa_m xdut.xcmfb.fa_m 0 1e15
+ranchor_xcmfb_fa_tail xdut.xcmfb.fa_tail 0 1e15
+ranchor_xcmfb_s2_m xdut.xcmfb.s2_m 0 1e15
+ranchor_xcmfb_s2_tail xdut.xcmfb.s2_tail 0 1e15
+ranchor_xcmfb_pb xdut.xcmfb.pb 0 1e15
+ranchor_xcmfb_gp xdut.xcmfb.gp 0 1e15
+ranchor_xcmfb_gn xdut.xcmfb.gn 0 1e15
+ranchor_xcmfb_d_p_1 xdut.xcmfb.d_p_1 0 1e15
+ranchor_xcmfb_d_n_1 xdut.xcmfb.d_n_1 0 1e15
+ranchor_xcmfb_cm_sp_1 xdut.xcmfb.cm_sp_1 0 1e15
+ranchor_xcmfb_cm_sn_1 xdut.xcmfb.cm_sn_1 0 1e15
+ranchor_xcmfb_cs_p xdut.xcmfb.cs_p 0 1e15
+ranchor_xcmfb_cs_n xdut.xcmfb.cs_n 0 1e15
+ranchor_xcmfb_cm_np_1 xdut.xcmfb.cm_np_1 0 1e15
+ranchor_xcmfb_cm_nn_1 xdut.xcmfb.cm_nn_1 0 1e15
+ranchor_xcmfb_cn_p xdut.xcmfb.cn_p 0 1e15
+ranchor_xcmfb_cn_n xdut.xcmfb.cn_n 0 1e15
+ranchor_xcore_dump xdut.xcore.dump 0 1e15
+ranchor_xcore_s_p_up xdut.xcore.s_p_up 0 1e15
+ranchor_xcore_s_n_up xdut.xcore.s_n_up 0 1e15
+ranchor_xcore_s_p_dn xdut.xcore.s_p_dn 0 1e15
+ranchor_xcore_s_n_dn xdut.xcore.s_n_dn 0 1e15
+ranchor_xcore_up_b xdut.xcore.up_b 0 1e15
+ranchor_xcore_up_d xdut.xcore.up_d 0 1e15
+ranchor_xcore_up_out xdut.xcore.up_out 0 1e15
+ranchor_xcore_up_out_b xdut.xcore.up_out_b 0 1e15
+ranchor_xcore_up_dump xdut.xcore.up_dump 0 1e15
+ranchor_xcore_up_dump_b xdut.xcore.up_dump_b 0 1e15
+ranchor_xcore_up_nand xdut.xcore.up_nand 0 1e15
+ranchor_xcore_up_nor xdut.xcore.up_nor 0 1e15
+ranchor_xcore_dn_b xdut.xcore.dn_b 0 1e15
+ranchor_xcore_dn_d xdut.xcore.dn_d 0 1e15
+ranchor_xcore_dn_out xdut.xcore.dn_out 0 1e15
+ranchor_xcore_dn_out_b xdut.xcore.dn_out_b 0 1e15
+ranchor_xcore_dn_dump xdut.xcore.dn_dump 0 1e15
+ranchor_xcore_dn_dump_b xdut.xcore.dn_dump_b 0 1e15
+ranchor_xcore_dn_nand xdut.xcore.dn_nand 0 1e15
+ranchor_xcore_dn_nor xdut.xcore.dn_nor 0 1e15
+ranchor_xcore_g_p_up_out xdut.xcore.g_p_up_out 0 1e15
+ranchor_xcore_g_p_up_dump xdut.xcore.g_p_up_dump 0 1e15
+ranchor_xcore_g_n_up_out xdut.xcore.g_n_up_out 0 1e15
+ranchor_xcore_g_n_up_dump xdut.xcore.g_n_up_dump 0 1e15
+ranchor_xcore_g_p_dn_out xdut.xcore.g_p_dn_out 0 1e15
+ranchor_xcore_g_p_dn_dump xdut.xcore.g_p_dn_dump 0 1e15
+ranchor_xcore_g_n_dn_out xdut.xcore.g_n_dn_out 0 1e15
+ranchor_xcore_g_n_dn_dump xdut.xcore.g_n_dn_dump 0 1e15

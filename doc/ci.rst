@@ -6,7 +6,7 @@ CI runs `bash .ci/run` from a clean clone. The script installs the apt packages 
 Convergence
 -----------
 
-Every operating point of the benches is found by Newton alone, from initial guesses that each bench includes from benches/nodesets.sp. The guesses are parameters. They start between the corners of the specification, and a bench replaces them with the node voltages of its own first operating point (the loops after "guesses from the first operating point" in each deck). The logic nodes and cascode gates of a pump state follow st_up and st_dn, so a bench changes the pump state with alterparam and reset, which reloads the guesses, and changes the trim code and the swept source with alter. Every deck echoes a label before each `rusage totiter`, and the post scripts print newton_first_op, newton_per_point (the worst analysis after the first operating point) and newton_stepping (gmin and source stepping notes in the log). Rows of the project's own in signoff/chargepump.toml hold the mismatch and cm benches to 150, 20 and 0 at every corner.
+Every operating point of the benches is found by Newton alone, from initial guesses that each bench includes from benches/nodesets.sp. The guesses are parameters. They start between the corners of the specification, and a bench replaces them with the node voltages of its own first operating point (the loops after "guesses from the first operating point" in each deck). The logic nodes and cascode gates of a pump state follow st_up and st_dn, so a bench changes the pump state with alterparam and reset, which reloads the guesses, and changes the trim code and the swept source with alter. Every deck echoes a label before each `rusage totiter`, and the post scripts print newton_first_op, newton_per_point (the worst analysis after the first operating point) and newton_stepping (gmin and source stepping notes in the log). Rows of the project's own in signoff/chargepump.toml hold the mismatch and cm benches to 150, 20 and 0 at every corner. Every guessed node also hangs from ground through 1e15 Ohm, a thousandth of the gmin that ngspice puts across each junction: the extracted block of a layout fault (cmfb_sense_open) names only the nets labelled in the top cell, and ngspice stops with a syntax error on a guess given by a parameter at a node that does not exist, where it only warns about a numeric guess. The resistors make the node exist. They moved the idle leak of the cm bench at tt by 2e-7 nA.
 
 The table gives the figures of the short forms on the extracted block of the working tree of commit 969b127 with the supply bench of the next commit, printed by `signoff sim signoff/chargepump.toml BENCH` (all corners, 30 samples for mismatch and cm) on an 8-core machine on 25 December 2026.
 
@@ -85,10 +85,66 @@ The benches in signoff/chargepump.toml are short forms. Each keeps the points th
 
 The worst mismatch lies at code 7 and an output of 1.4 V at every corner, and in every one of the 30 samples at an end of the range (0.4 or 1.4 V) at code 0 or 7. The long and the short form gave the same figure in each of the 30 samples and at each corner (signoff sim of both forms on the tree of commit 969b127). At ff_cold the ringing reads 6.17 % with steps of 50 ns and 6.06 % with 10 ns; the error and leak figures of the two cm forms are the same at every corner and in every sample.
 
+Bench times on two cores
+------------------------
+
+Each run below is one ngspice run of a short form on the extracted block, the deck written as signoff writes it for the tree of commit 2e5afa0 and run alone with `taskset -c 2,3 ngspice -b run.sp`, one ngspice thread, one run after the other, on 25 December 2026. The other six cores of the 8-core machine ran the two-core CI run below and `make characterise` meanwhile. Times are wall seconds and include reading the kit's models and the extracted block, about 5 s on this machine. The lines are those of Piloop architecture, section Benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_hot
+     - ff_cold
+     - sf_hot
+     - fs_cold
+     - Line
+     - Samples 1 and 20
+     - Line
+   * - mismatch
+     - 14.9
+     - 14.4
+     - 16.7
+     - 15.9
+     - 16.6
+     - 35
+     - 14.7, 17.5
+     - 25
+   * - cm
+     - 34.4
+     - 39.1
+     - 37.2
+     - 32.7
+     - 39.3
+     - 40
+     - 24.5, 23.4
+     - 30
+   * - trim
+     - 23.2
+     - 22.3
+     - 24.8
+     - 24.8
+     - 26.4
+     - 25
+     -
+     -
+   * - supply
+     - 17.3
+     - 16.1
+     - 14.5
+     - 16.2
+     - 14.3
+     - 20
+     -
+     -
+
 Mismatch samples after the netlist change
 -----------------------------------------
 
-The change of the logic lengths moved the Monte Carlo figures of the mismatch and cm benches, though neither bench reads those devices. The extracted netlist lists the devices in another order, so each of the 30 fixed seeds hands its draws to other devices. updown_mismatch_mc reads 2.07 % (mean plus 3 sigma) against 3.14 % in the run of 94e5edf, the outp half's signed mismatch at code 7 and 0.9 V has a sigma of 0.527 % against 0.851 %, and cm_leak_mc reads -2.76 and +2.73 nA against -3.48 and +3.35 nA. The old mismatch bench, run on the new netlist for sample 1, gave 0.654 % where the new bench gave 0.655 %, and the corner tt reads -0.332 % on the old extracted netlist and -0.330 % on the new one, so the benches do not cause the move.
+The change of the logic lengths moved the Monte Carlo figures of the mismatch and cm benches, though neither bench reads those devices. The extracted netlist lists the devices in another order, so each of the 30 fixed seeds hands its draws to other devices. updown_mismatch_mc reads 2.07 % (mean plus 3 sigma) against 3.14 % in the run of 94e5edf, the outp half's signed mismatch at code 7 and 0.9 V has a sigma of 0.527 % against 0.851 %, and cm_leak_mc reads -2.76 and +2.73 nA against -3.48 and +3.35 nA. The old mismatch bench, run on the new netlist for sample 1, gave 0.654 % where the new bench gave 0.655 %, and the corner tt reads -0.332 % on the old extracted netlist and -0.330 % on the new one, so the benches do not cause the move. Tighter solver tolerances (reltol 1e-5, vntol 1e-9, abstol 1e-15) left the leak of eight cm samples unchanged to 1e-5 nA.
+
+The first 199 of 300 samples of the short mismatch bench at tt (`signoff sim signoff/chargepump.toml mismatch --corner tt --samples 300`, stopped there) give a sigma of 0.692 %, against the 0.820 % that `piloop netlist` predicts from the mismatch table. Six consecutive sets of 30 read 0.527, 0.613, 0.766, 0.680, 0.859 and 0.739 %, so the 30 samples of a sign-off cannot hold the prediction to the 30 % of checks/mismatch_compare.py, and their set of this netlist reads a ratio of 0.642. `make` no longer runs that comparison. `make characterise` runs it on 300 samples, and `make compare` prints it for the 30 samples of the last sign-off.
 
 Earlier runs
 ------------
