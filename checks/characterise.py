@@ -74,13 +74,15 @@ def document(build, run, comparisons):
              "", title, "=" * len(title), "",
              f"The tables below were made by `make characterise` ({run}), which runs the long form of each bench "
              "and its short form with `signoff sim` on the extracted block at the five corners of the "
-             "specification, without Monte Carlo samples. The long forms are in benches/long/ and "
-             "signoff/characterise.toml.", ""]
+             "specification, without Monte Carlo samples, and holds the mismatch prediction of `piloop netlist` "
+             "against 300 Monte Carlo samples of the short mismatch bench at tt. The long forms are in "
+             "benches/long/ and signoff/characterise.toml.", ""]
     if comparisons:
         heading = "Short form against long form"
         lines += [heading, "-" * len(heading), "",
                   "`python3 checks/short_long.py` holds the worst of each row at each corner to within a tenth of "
-                  "the row's limit of the long form's worst. It printed:", "", "::", ""]
+                  "the row's limit of the long form's worst, and `python3 checks/mismatch_compare.py` the "
+                  "prediction to within 30 % of the sigma of 300 samples. They printed:", "", "::", ""]
         for path in comparisons:
             try:
                 text = Path(path).read_text().splitlines()

@@ -57,9 +57,13 @@ def corner_values(path):
 
 
 def compare(short, long, bounds, share=SHARE):
-    """lines of the comparison and the list of failures; every corner of either form must be in both"""
+    """lines of the comparison and the list of failures, over the rows that both forms judge; every
+    corner of such a row must be in both"""
     lines, failures = [], []
-    for key in sorted(set(short) | set(long)):
+    rows = {row for row, _ in short} & {row for row, _ in long}
+    for row in sorted({row for row, _ in short} ^ {row for row, _ in long}):
+        lines.append(f"{row}: judged by one form only, not compared")
+    for key in sorted(key for key in set(short) | set(long) if key[0] in rows):
         row, corner = key
         if key not in short:
             failures.append(f"{row} at {corner}: only in the long form")

@@ -144,7 +144,7 @@ Mismatch samples after the netlist change
 
 The change of the logic lengths moved the Monte Carlo figures of the mismatch and cm benches, though neither bench reads those devices. The extracted netlist lists the devices in another order, so each of the 30 fixed seeds hands its draws to other devices. updown_mismatch_mc reads 2.07 % (mean plus 3 sigma) against 3.14 % in the run of 94e5edf, the outp half's signed mismatch at code 7 and 0.9 V has a sigma of 0.527 % against 0.851 %, and cm_leak_mc reads -2.76 and +2.73 nA against -3.48 and +3.35 nA. The old mismatch bench, run on the new netlist for sample 1, gave 0.654 % where the new bench gave 0.655 %, and the corner tt reads -0.332 % on the old extracted netlist and -0.330 % on the new one, so the benches do not cause the move. Tighter solver tolerances (reltol 1e-5, vntol 1e-9, abstol 1e-15) left the leak of eight cm samples unchanged to 1e-5 nA.
 
-The first 199 of 300 samples of the short mismatch bench at tt (`signoff sim signoff/chargepump.toml mismatch --corner tt --samples 300`, stopped there) give a sigma of 0.692 %, against the 0.820 % that `piloop netlist` predicts from the mismatch table. Six consecutive sets of 30 read 0.527, 0.613, 0.766, 0.680, 0.859 and 0.739 %, so the 30 samples of a sign-off cannot hold the prediction to the 30 % of checks/mismatch_compare.py, and their set of this netlist reads a ratio of 0.642. `make` no longer runs that comparison. `make characterise` runs it on 300 samples, and `make compare` prints it for the 30 samples of the last sign-off.
+`make characterise` ran the short mismatch bench over 300 samples at tt (`signoff sim signoff/chargepump.toml mismatch --corner tt --samples 300`, on the tree of commit 2e5afa0, cores 4 to 7 of the 8-core machine). The outp half's signed mismatch at code 7 and 0.9 V has a sigma of 0.725 % against the 0.820 % that `piloop netlist` predicts from the mismatch table, a ratio of 0.884, and updown_mismatch_mc reads 2.96 % over the 300. Six consecutive sets of 30 of the first 199 samples read 0.527, 0.613, 0.766, 0.680, 0.859 and 0.739 %, so the 30 samples of a sign-off cannot hold the prediction to the 30 % of checks/mismatch_compare.py; the set of this netlist reads a ratio of 0.642 and the set of the netlist before, 1.037. `make` no longer runs that comparison. `make characterise` holds it to 30 % over the 300 samples, and `make compare` prints it for the 30 samples of the last sign-off. Over the 300 samples the first operating point took 15 to 24 Newton iterations and the later analyses 14 to 24.3 a point, with no stepping.
 
 Earlier runs
 ------------

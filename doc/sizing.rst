@@ -572,7 +572,7 @@ Results after extraction
 
 The worst mismatch lies at code 7 with an output at 1.4 V at every corner. trim.monotonic is 1 at every corner. Over the 30 samples the mismatch row reads a mean plus 3 sigma of 3.14 % against 6 %. The hand design of the earlier issue read 1.00 to 1.46 % at the corners and 3.93 % over the samples.
 
-The mismatch table's prediction was held against these samples by `python3 checks/mismatch_compare.py REPORT build/signoff/chargepump/spec/mismatch`, with REPORT the output of `tclsh bin/piloop netlist`. It takes the signed up/down mismatch of the outp half at code 7 and an output of 0.9 V in each sample. The 30 samples gave a sigma of 0.851 % (mean -0.10 %) against the predicted 0.820 %, a ratio of 1.037. After the nfets of the logic moved to 0.2 um, the extracted netlist lists its devices in another order and the same 30 seeds give 0.527 % (mean -0.42 %), a ratio of 0.642, while the first 199 of 300 samples give 0.692 %, a ratio of 0.84 (doc/ci.rst, section Mismatch samples after the netlist change). Six consecutive sets of 30 of those samples read 0.53 to 0.86 %, so 30 samples cannot hold the prediction to 30 %. `make characterise` holds it to 30 % against 300 samples, and `make compare` prints the comparison for the 30 samples of the last sign-off.
+The mismatch table's prediction was held against these samples by `python3 checks/mismatch_compare.py REPORT build/signoff/chargepump/spec/mismatch`, with REPORT the output of `tclsh bin/piloop netlist`. It takes the signed up/down mismatch of the outp half at code 7 and an output of 0.9 V in each sample. The 30 samples gave a sigma of 0.851 % (mean -0.10 %) against the predicted 0.820 %, a ratio of 1.037. After the nfets of the logic moved to 0.2 um, the extracted netlist lists its devices in another order and the same 30 seeds give 0.527 % (mean -0.42 %), a ratio of 0.642, while 300 samples give 0.725 %, a ratio of 0.884, and updown_mismatch_mc reads 2.96 % over them (doc/ci.rst, section Mismatch samples after the netlist change). Sets of 30 of those samples read 0.53 to 0.86 %, so 30 samples cannot hold the prediction to 30 %. `make characterise` holds it to 30 % against 300 samples, and `make compare` prints the comparison for the 30 samples of the last sign-off.
 
 Pulse gain
 ----------

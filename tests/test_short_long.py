@@ -77,6 +77,12 @@ def test_a_garbled_value_fails(tmp_path, capsys, value):
     assert "long.csv:4:" in capsys.readouterr().err
 
 
+def test_a_row_of_one_form_only_is_left_out(tmp_path, capsys):
+    short = mismatch([1] * 5) + [("mismatch_newton_op", corner, 15) for corner in CORNERS]
+    assert run(tmp_path, short, mismatch([1] * 5)) == 0
+    assert "mismatch_newton_op: judged by one form only" in capsys.readouterr().out
+
+
 def test_a_row_without_a_limit_fails(tmp_path, capsys):
     rows = [("ripple", "tt", 1)]
     assert run(tmp_path, rows, rows) == 1
