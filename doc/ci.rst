@@ -88,7 +88,7 @@ The worst mismatch lies at code 7 and an output of 1.4 V at every corner, and in
 Bench times on two cores
 ------------------------
 
-Each run below is one ngspice run of a short form on the extracted block, the deck written as signoff writes it for the tree of commit 2e5afa0 and run alone with `taskset -c 2,3 ngspice -b run.sp`, one ngspice thread, one run after the other, on 25 December 2026. The other six cores of the 8-core machine ran the two-core CI run below and `make characterise` meanwhile. Times are wall seconds and include reading the kit's models and the extracted block, about 5 s on this machine. The lines are those of Piloop architecture, section Benches.
+Each run below is one ngspice run of a short form on the extracted block, the deck written as signoff writes it for the tree of commit 2bbf718 and run alone with `taskset -c 0,1 ngspice -b run.sp`, one ngspice thread, one run after the other, on an otherwise idle 8-core machine on 25 December 2026, by a script kept outside the project and not committed. Times are wall seconds and include reading the kit's models and the extracted block, about 5 s on this machine. The lines are those of Piloop architecture, section Benches. Every run is within its line; cm at ff_cold, 39.4 s, is the closest to it.
 
 .. list-table::
    :header-rows: 1
@@ -103,41 +103,88 @@ Each run below is one ngspice run of a short form on the extracted block, the de
      - Samples 1 and 20
      - Line
    * - mismatch
-     - 14.9
-     - 14.4
-     - 16.7
-     - 15.9
-     - 16.6
+     - 13.8
+     - 14.8
+     - 13.4
+     - 13.4
+     - 13.4
      - 35
-     - 14.7, 17.5
+     - 12.6, 14.8
      - 25
    * - cm
-     - 34.4
-     - 39.1
-     - 37.2
-     - 32.7
-     - 39.3
+     - 30.6
+     - 35.8
+     - 39.4
+     - 33.3
+     - 34.6
      - 40
-     - 24.5, 23.4
+     - 20.2, 22.6
      - 30
    * - trim
-     - 23.2
-     - 22.3
-     - 24.8
-     - 24.8
-     - 26.4
+     - 20.5
+     - 18.1
+     - 19.8
+     - 19.2
+     - 17.6
      - 25
      -
      -
    * - supply
-     - 17.3
-     - 16.1
-     - 14.5
-     - 16.2
-     - 14.3
+     - 12.5
+     - 12.9
+     - 11.9
+     - 11.7
+     - 10.9
      - 20
      -
      -
+
+The same decks run on cores 2 and 3 while the two-core CI run and `make characterise` held the other six cores took 10 to 20 % longer: trim at fs_cold took 26.4 s there, over its line, and cm at fs_cold 39.3 s.
+
+Whole CI run on two cores
+-------------------------
+
+A whole `bash .ci/run` from a clean clone of commit 2bbf718 beside the project, under `env -i` with an empty HOME, PATH and PDK_ROOT, pinned to two cores with `taskset -c 0,1` on the 8-core machine while cores 2 to 7 ran `make characterise` for part of the time, started at 11:10 on 25 December 2026 and exited 0 after 2,333 s (38.9 min) with SIGNOFF OPEN. The stages below are read from the log's times and signoff's own figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Two cores (s)
+     - Line of the plan (min)
+   * - set-up and `make test` ("513 passed, 8 failed", the eight listed in tests/misses)
+     - 157
+     -
+   * - device and mismatch tables, netlists, layouts
+     - 188
+     - 6 with the line above
+   * - drc, lvs and pex, side by side
+     - 68
+     - 3
+   * - spec: mismatch, cm, trim and supply at five corners, 30 samples of mismatch and cm
+     - 783
+     - 7 + 14
+   * - faults: cascode_undersized, cmfb_sense_open, cmfb_sense_open_lvs
+     - 1,206
+     - 13
+   * - loop transients, not built
+     -
+     - 17
+   * - whole run
+     - 2,333
+     - 60
+
+The run of commit 2e5afa0 the hour before, on the same two cores, ended in SIGNOFF FAIL after 1,363 s: its pending rows cm_range and cm_ringing_mc had no row under them, and the cm bench stopped with a nodeset syntax error under the fault cmfb_sense_open. Commit 2bbf718 writes the two rows and adds the 1e15 Ohm resistors of the section Convergence.
+
+Faults
+------
+
+In the run above cascode_undersized took 134 s (its patch applied at 11:28:57, its signoff at 11:31:11), cmfb_sense_open_lvs 36 s, and cmfb_sense_open about 20 minutes for its five corners of the cm bench, two at a time. The fault stage took 1,206 s, over the 15 minutes that it may take on two cores by 5 minutes and over the plan's line of 13 minutes by 7. The cause is the layout fault itself: its extracted block names only the nets labelled in the top cell, so the guesses of benches/nodesets.sp land on their own resistors and not on the block, and every operating point of the cm bench falls back to gmin stepping, 670 to 1,200 Newton iterations each where the intact block takes 14 to 19. The patch still reads 490 mV of common-mode error at tt, and was not changed. Labels in the top cell of chargepump for the nets that the guesses need would give the guesses back, but those nets lie inside the subcells. That was not tried.
+
+Budget
+------
+
+The two-core run took 38.9 of its 60 minutes. The benches still to come have these lines in Piloop architecture, section Benches: calibration and loopac 25 s a corner each, lock and ripple 120 s and settling 180 s. At five corners on two cores that is 2.1 minutes of DC and .ac benches, which the spec stage's 21 minutes hold beside the 13 minutes measured, and 17.5 minutes of loop transients, which the plan's 17 minutes nearly hold. The sum, 38.9 + 2.1 + 17.5 = 58.5 minutes, leaves 1.5 minutes for the faults of the loop benches, r2_shorted among them, so the fault stage has to come down by the 5 minutes above before those faults land.
 
 Mismatch samples after the netlist change
 -----------------------------------------
