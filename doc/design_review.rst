@@ -180,7 +180,7 @@ A second reading of the landed pump and common-mode feedback, listed in Design r
      - serious
      - Whole CI took 5,424 and 5,631 s on 8 cores against 60 minutes on two, and every bench was 5 to 10 times over its line.
      - Short forms in CI and long forms in `make characterise`, the short form's worst held against the long form's by checks/short_long.py.
-     - Short and long forms built (doc/ci.rst, section Short and long forms). Bench and CI times on two cores in doc/ci.rst. The pending row piloop:ci:two_core_hour stays until a two-core run ends within 60 minutes.
+     - Short and long forms built (doc/ci.rst, section Short and long forms). Every bench runs within its line on two cores, and the two-core CI run of 2bbf718 took 38.9 minutes, so piloop:ci:two_core_hour left signoff/pending. Open: its fault stage took 20 minutes against 15, because the layout fault cmfb_sense_open leaves the cm bench without its guesses (doc/ci.rst, section Faults).
    * - RR-2
      - serious
      - On the extracted block every DC point fell back to gmin stepping: 236 Newton iterations for the mismatch deck's first operating point and 2,534 for one sweep of 11 points.
