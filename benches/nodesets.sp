@@ -2,11 +2,11 @@
 *
 * The kit's start-up file puts ngspice in HSPICE compatibility, where every point of a .dc sweep
 * is solved from a cold start like a fresh .op, and from the devices' junction defaults Newton
-* finds the block only through gmin stepping (doc/ci.rst, section Convergence). The ns parameters
-* start between the corners, the pmos rails and the nmos pair tails low and the nmos rails high,
-* and a bench replaces them with its first operating point. st_up and st_dn set the logic and the
-* cascode gates of a pump state, so a bench changes state with alterparam and reset. The trim
-* legs take no guess, because a guess of the wrong code stops Newton.
+* finds the block only through gmin stepping (doc/ci.rst, section Convergence). The ns, nsb, nsc
+* and nsk parameters start between the corners, the pmos rails and the nmos pair tails low and
+* the nmos rails high, and a bench replaces them with its first operating point. st_up and st_dn
+* set the logic and the cascode gates of a pump state, so a bench changes state with alterparam
+* and reset. The trim legs take no guess, because a guess of the wrong code stops Newton.
 
 .param st_up=0 st_dn=0
 

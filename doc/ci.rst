@@ -8,7 +8,7 @@ Convergence
 
 Every operating point of the benches is found by Newton alone, from initial guesses that each bench includes from benches/nodesets.sp. The guesses are parameters. They start between the corners of the specification, and a bench replaces them with the node voltages of its own first operating point (the loops after "guesses from the first operating point" in each deck). The logic nodes and cascode gates of a pump state follow st_up and st_dn, so a bench changes the pump state with alterparam and reset, which reloads the guesses, and changes the trim code and the swept source with alter. Every deck echoes a label before each `rusage totiter`, and the post scripts print newton_first_op, newton_per_point (the worst analysis after the first operating point) and newton_stepping (gmin and source stepping notes in the log). Rows of the project's own in signoff/chargepump.toml hold the mismatch and cm benches to 150, 20 and 0 at every corner. Every guessed node also hangs from ground through 1e15 Ohm, a thousandth of the gmin that ngspice puts across each junction: the extracted block of a layout fault (cmfb_sense_open) names only the nets labelled in the top cell, and ngspice stops with a syntax error on a guess given by a parameter at a node that does not exist, where it only warns about a numeric guess. The resistors make the node exist. They moved the idle leak of the cm bench at tt by 2e-7 nA.
 
-The table gives the figures of the short forms on the extracted block of the working tree of commit 969b127 with the supply bench of the next commit, printed by `signoff sim signoff/chargepump.toml BENCH` (all corners, 30 samples for mismatch and cm) on an 8-core machine on 25 December 2026.
+The table gives the figures of the short forms on the extracted block in the clean-clone CI run of commit fa191b9 on 8 cores (the post logs of build/signoff/chargepump/spec); the two-core CI run of 2bbf718 printed the same at the corners.
 
 .. list-table::
    :header-rows: 1
@@ -83,7 +83,7 @@ The benches in signoff/chargepump.toml are short forms. Each keeps the points th
      -
      - dump voltage with the sinks 3 % and 6 % strong and weak, idle, codes 0 and 7
 
-The worst mismatch lies at code 7 and an output of 1.4 V at every corner, and in every one of the 30 samples at an end of the range (0.4 or 1.4 V) at code 0 or 7. The long and the short form gave the same figure in each of the 30 samples and at each corner (signoff sim of both forms on the tree of commit 969b127). At ff_cold the ringing reads 6.17 % with steps of 50 ns and 6.06 % with 10 ns; the error and leak figures of the two cm forms are the same at every corner and in every sample.
+The worst mismatch lies at code 7 and an output of 1.4 V at every corner, and in every one of the 30 samples at an end of the range (0.4 or 1.4 V) at code 0 or 7. The long and the short form gave the same figure in each of the 30 samples and at each corner (`signoff sim` of both forms, with samples, on the tree of commit 2e5afa0; the corners are in doc/characterisation.rst). At ff_cold the ringing reads 6.17 % with steps of 50 ns and 6.06 % with 10 ns; the error and leak figures of the two cm forms are the same at every corner and in every sample.
 
 Bench times on two cores
 ------------------------
@@ -175,6 +175,8 @@ A whole `bash .ci/run` from a clean clone of commit 2bbf718 beside the project, 
      - 60
 
 The run of commit 2e5afa0 the hour before, on the same two cores, ended in SIGNOFF FAIL after 1,363 s: its pending rows cm_range and cm_ringing_mc had no row under them, and the cm bench stopped with a nodeset syntax error under the fault cmfb_sense_open. Commit 2bbf718 writes the two rows and adds the 1e15 Ohm resistors of the section Convergence.
+
+A clean-clone `bash .ci/run` of commit fa191b9 on all eight cores, under `env -i` with an empty HOME, exited 0 after 1,049 s with SIGNOFF OPEN: `make test` gave "514 passed, 8 failed", spec took 230 s and faults 641 s.
 
 Faults
 ------
