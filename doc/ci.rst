@@ -56,7 +56,7 @@ tests/test_convergence_ngspice.py runs the short mismatch bench on the committed
 Short and long forms
 --------------------
 
-The benches in signoff/chargepump.toml are short forms. Each keeps the points that decide its rows. The long forms in benches/long/, listed in signoff/characterise.toml, hold the full sweeps and the figures that no row judges. `make characterise` runs both forms with `signoff sim` on the extracted block at the five corners, holds each row's worst of the short form against the long form's with checks/short_long.py (a tenth of the row's limit), and writes doc/characterisation.rst.
+The benches in signoff/chargepump.toml are short forms. Each keeps the points that decide its rows. The long forms in benches/long/, listed in signoff/characterise.toml, hold the full sweeps and the figures that no row judges. `make characterise` runs both forms with `signoff sim` on the extracted block at the five corners, holds each row's worst of the short form against the long form's with checks/short_long.py (a tenth of the row's limit), and writes doc/characterisation.rst. The cm_range row of the short cm bench is held against the worst point of the long cm_range bench, which a row of the same name in signoff/characterise.toml reads.
 
 .. list-table::
    :header-rows: 1
@@ -68,8 +68,8 @@ The benches in signoff/chargepump.toml are short forms. Each keeps the points th
      - codes 0 and 7; outputs at 0.4, 0.9 and 1.4 V; idle, up and dn
      - codes 0, 2 and 7; outputs from 0.4 to 1.4 V in 0.1 V; pulse gain at codes 0 and 7 and outputs of 0.45, 0.9 and 1.35 V
    * - cm
-     - codes 2 and 7; Vd of -1, 0 and +1 V; idle, up, dn and both; ringing with steps of 50 ns, corners only
-     - Vd from -1 to +1 V in 0.5 V; ringing with steps of 10 ns
+     - codes 2 and 7; Vd of -1, 0 and +1 V; idle, up, dn and both; 5 uA drawn from and pushed into both outputs at code 7, idle, corners only; ringing with steps of 50 ns
+     - Vd from -1 to +1 V in 0.5 V; the same load points; ringing with steps of 10 ns
    * - trim
      - all eight codes, idle, up and dn
      - the same
@@ -78,12 +78,17 @@ The benches in signoff/chargepump.toml are short forms. Each keeps the points th
      - the same
    * - cm_range
      -
-     - common-mode loads of 1, 2.5 and 5 uA drawn from and pushed into both outputs, idle, code 7
+     - common-mode loads of 1, 2.5 and 5 uA drawn from and pushed into both outputs at Vd of -1, 0 and +1 V, idle, code 7
    * - clamp
      -
      - dump voltage with the sinks 3 % and 6 % strong and weak, idle, codes 0 and 7
+   * - cm_startup
+     -
+     - code 7, Vd held at 0; vdd and ibias ramped from 0 over 2 us, idle, to 30 us; up held from 1 to 4 us with 3 % of Ip drawn from both outputs, to 19 us
 
 The worst mismatch lies at code 7 and an output of 1.4 V at every corner, and in every one of the 30 samples at an end of the range (0.4 or 1.4 V) at code 0 or 7. The long and the short form gave the same figure in each of the 30 samples and at each corner (`signoff sim` of both forms, with samples, on the tree of commit 2e5afa0; the corners are in doc/characterisation.rst). At ff_cold the ringing reads 6.17 % with steps of 50 ns and 6.06 % with 10 ns; the error and leak figures of the two cm forms are the same at every corner and in every sample.
+
+The cm_startup bench reads how far the common mode strays from 0.9 V after the ramp and after up is asserted, and when it last enters 20 mV of 0.9 V after the ramp and after up is released. A common mode that is still outside at the end of the run is printed as the whole time to the end (28 and 15 us) with startup_recovered or slew_recovered at 0. Its transients run with steps of 10 ns. On the schematic at tt, steps of 5 and 2 ns moved the start-up excursion by at most 1.2 mV of 733 mV and the recovery by at most 8 ns of 21.46 us, and left the slewing figures within 0.1 mV.
 
 Bench times on two cores
 ------------------------
