@@ -14,6 +14,8 @@ COMMON_MODE = 0.9
 RANGE_LOADS = (-5e-6, 5e-6)
 PULSE_AT = 500e-9
 SETTLE_TIME = 20e-6
+# the short form resolves the undershoot with steps of 10 ns over 5 us, where the loop has settled
+SHORT_SETTLE_TIME = 5e-6
 MIN_EXCURSION = 1e-3
 SETTLED = 0.1
 # no element of the block carries more than the pump's 81.25 uA at code 7 and a few uA of the
@@ -115,7 +117,8 @@ def main():
             range_error, range_load, range_vd = cm_range.worst(found)
             figures.update(range_error_mv=range_error, range_load_ua=range_load * 1e6, range_vd=range_vd)
         wave = read_columns(os.path.join(folder, "cm_ringing.txt"), ("time", "cm"))
-        percent, excursion, undershoot = ringing(wave["time"], wave["cm"])
+        length = SETTLE_TIME if mode == ["long"] else SHORT_SETTLE_TIME
+        percent, excursion, undershoot = ringing(wave["time"], wave["cm"], length=length)
         figures.update(ringing_pct=percent, excursion_mv=excursion * 1e3, undershoot_mv=undershoot * 1e3)
     except BenchError as error:
         print(f"cm.py: {error}", file=sys.stderr)

@@ -216,6 +216,16 @@ def test_ringing_refuses_a_short_transient():
         cm.ringing(time, common)
 
 
+@pytest.mark.parametrize("stop, accepted", [(5.49e-6, False), (5.5e-6, True)])
+def test_short_form_window_of_5_us(stop, accepted):
+    time, common = second_order(0.7, stop=stop)
+    if accepted:
+        assert cm.ringing(time, common, length=cm.SHORT_SETTLE_TIME)[0] > 0
+    else:
+        with pytest.raises(BenchError, match="before 5.5 us"):
+            cm.ringing(time, common, length=cm.SHORT_SETTLE_TIME)
+
+
 # the whole cm post script
 
 RANGE_COLUMNS = ("load", "v-sweep", "v(outp)", "v(outn)")

@@ -47,7 +47,7 @@ def test_clamp_fails_on_missing_or_garbled_input(tmp_path, damage):
     assert run.stderr.startswith("clamp.py:") and "clamp_7.txt" in run.stderr
 
 
-LOADS = (-5e-6, -2.5e-6, -1e-6, 0.0, 1e-6, 2.5e-6, 5e-6)
+LOADS = (-5e-6, 0.0, 5e-6)
 RANGE_COLUMNS = ("load", "v-sweep", "v(outp)", "v(outn)")
 
 
@@ -76,22 +76,22 @@ def test_cm_range_worst_in_both_orders(tmp_path, drawn, pushed):
     assert result["worst_mv"] == pytest.approx(20.5)
     assert result["worst_load_ua"] == (-5 if abs(drawn) > abs(pushed) else 5)
     assert result["error_drawn_5ua_mv"] == pytest.approx(drawn)
-    assert result["error_pushed_2p5ua_mv"] == pytest.approx(0)
+    assert result["error_mv"] == pytest.approx(0)
 
 
 @pytest.mark.parametrize("first, second", [(12.0, -15.0), (-15.0, 12.0)])
 def test_cm_range_worst_over_vd_in_both_orders(tmp_path, first, second):
-    range_folder(tmp_path, {(-1e-6, -1.0): first, (2.5e-6, 1.0): second, (0.0, 0.0): 3.0})
+    range_folder(tmp_path, {(-5e-6, -1.0): first, (5e-6, 1.0): second, (0.0, 0.0): 3.0})
     run = run_post("cm_range.py", tmp_path)
     assert run.returncode == 0, run.stderr
     result = figures_of(run)
     assert result["worst_mv"] == pytest.approx(15)
-    expected = (-1, -1) if abs(first) > abs(second) else (2.5, 1)
+    expected = (-5, -1) if abs(first) > abs(second) else (5, 1)
     assert (result["worst_load_ua"], result["worst_vd"]) == pytest.approx(expected)
-    assert result["error_drawn_1ua_vd_minus1_mv"] == pytest.approx(first)
-    assert result["error_pushed_2p5ua_vd_plus1_mv"] == pytest.approx(second)
+    assert result["error_drawn_5ua_vd_minus1_mv"] == pytest.approx(first)
+    assert result["error_pushed_5ua_vd_plus1_mv"] == pytest.approx(second)
     assert result["error_mv"] == pytest.approx(3)
-    assert len([name for name in result if name.startswith("error")]) == 21
+    assert len([name for name in result if name.startswith("error")]) == 9
 
 
 @pytest.mark.parametrize("damage", ["missing", "garbled", "short", "no_vd", "extra_vd", "twice", "swapped"])

@@ -11,8 +11,7 @@ vdn dn 0 {1.8*st_dn}
 
 * floating source, i(vd) is positive from outp through vd to outn
 vd outp outn 0
-.param vd_guess=0
-.nodeset v(outp)={0.9+vd_guess/2} v(outn)={0.9-vd_guess/2}
+.nodeset v(outp)=0.9 v(outn)=0.9
 
 * 20 fC into each output at 500 ns
 ikick_p 0 outp dc 0 pulse(0 20u 500n 10p 10p 990p 100u)
@@ -63,8 +62,6 @@ foreach state idle up dn both
   let dn_on = ($dn_cmp = 0) + ($both_cmp = 0)
   alterparam st_up = $&up_on
   alterparam st_dn = $&dn_on
-  reset
-  echo newton reset
   foreach code 2 7
     let bit0 = 1.8 * ($code - 2 * floor($code / 2))
     let bit1 = 1.8 * (floor($code / 2) - 2 * floor($code / 4))
@@ -73,19 +70,21 @@ foreach state idle up dn both
     set trim1 = $&bit1
     set trim2 = $&bit2
 
-    * the range source line is guessed between on and off, nearer on where both sources at
-    * code 7 turn it on; both guesses follow the pmos bias
-    let guess = $rest_pb + 0.6 - 0.3 * ($both_cmp = 0) * ($code = 7)
+    * the range source line is guessed between on and off from the pmos bias: nearest off at
+    * idle, nearer on with one source steered and nearest on with both. reset reloads the
+    * guesses but costs about 2 s on the extracted block, so it runs once a state.
+    let guess = $rest_pb + 0.6 - 0.15 * (($up_cmp = 0) + ($dn_cmp = 0)) - 0.3 * ($both_cmp = 0)
     alterparam nsc_rp = $&guess
     alterparam nsc_rpg = $&guess
-    echo "v-sweep v(outp) v(outn) i(vd)" > cm_{$state}_{$code}.txt
-    foreach vd -1 -0.5 0 0.5 1
-      alterparam vd_guess = $vd
+    if $code = 2
       reset
       echo newton reset
-      alter vtrim0 dc = $trim0
-      alter vtrim1 dc = $trim1
-      alter vtrim2 dc = $trim2
+    end
+    alter vtrim0 dc = $trim0
+    alter vtrim1 dc = $trim1
+    alter vtrim2 dc = $trim2
+    echo "v-sweep v(outp) v(outn) i(vd)" > cm_{$state}_{$code}.txt
+    foreach vd -1 -0.5 0 0.5 1
       alter vd dc = $vd
       op
       echo newton op 1
@@ -94,13 +93,6 @@ foreach state idle up dn both
       let point_outn = v(outn)
       let point_vd = i(vd)
       echo "$vd $&point_outp $&point_outn $&point_vd" >> cm_{$state}_{$code}.txt
-
-      * the amplifier's guesses follow the last point; the cascode sources follow the output
-      * voltage, so they keep their guesses at rest
-      foreach node pa_a pa_b vb da na db gp gn
-        let guess = v(xdut.xcmfb.$node)
-        alterparam nsc_$node = $&guess
-      end
     end
   end
 end
