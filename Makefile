@@ -77,9 +77,10 @@ compare: setup
 
 # long forms of the benches and the short forms beside them, on the extracted block at the five
 # corners, and the mismatch prediction against 300 Monte Carlo samples, outside CI; writes
-# doc/characterisation.rst
+# doc/characterisation.rst. The cm_range row of the short cm bench is held against the row of
+# that name in signoff/characterise.toml, which reads the long cm_range bench.
 SHORT_BENCHES = mismatch cm trim supply
-LONG_BENCHES = mismatch cm cm_range clamp
+LONG_BENCHES = mismatch cm cm_range clamp cm_startup
 COMPARED_BENCHES = mismatch cm
 
 characterise: setup layout
@@ -100,7 +101,9 @@ characterise: setup layout
 		$(PYTHON) checks/short_long.py build/signoff/chargepump.sim.$$bench/spec/values.csv \
 			build/signoff/chargepump-long.sim.$$bench/spec/values.csv > build/characterise/compare_$$bench.txt || status=1; \
 	done; \
-	$(PYTHON) checks/characterise.py $(foreach bench,$(COMPARED_BENCHES),--compare build/characterise/compare_$(bench).txt) \
+	$(PYTHON) checks/short_long.py build/signoff/chargepump.sim.cm/spec/values.csv \
+		build/signoff/chargepump-long.sim.cm_range/spec/values.csv > build/characterise/compare_cm_range.txt || status=1; \
+	$(PYTHON) checks/characterise.py $(foreach bench,$(COMPARED_BENCHES) cm_range,--compare build/characterise/compare_$(bench).txt) \
 		--compare build/characterise/compare_prediction.txt || status=1; \
 	exit $$status
 

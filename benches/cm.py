@@ -1,6 +1,7 @@
 import os
 import sys
 
+import cm_range
 from benchdata import BenchError, newton, read_columns
 
 STATES = {"idle": (0, 0), "up": (1, 0), "dn": (0, 1), "both": (1, 1)}
@@ -9,8 +10,12 @@ DIFFERENTIAL = (-1.0, 0.0, 1.0)
 # the long form adds the quarter points of the control range
 DIFFERENTIAL_LONG = (-1.0, -0.5, 0.0, 0.5, 1.0)
 COMMON_MODE = 0.9
+# common-mode load into each output, pump idle at code 7
+RANGE_LOADS = (-5e-6, 5e-6)
 PULSE_AT = 500e-9
 SETTLE_TIME = 20e-6
+# the short form resolves the undershoot with steps of 10 ns over 5 us, where the loop has settled
+SHORT_SETTLE_TIME = 5e-6
 MIN_EXCURSION = 1e-3
 SETTLED = 0.1
 # no element of the block carries more than the pump's 81.25 uA at code 7 and a few uA of the
@@ -108,9 +113,13 @@ def main():
             "newton_stepping": stepping,
         }
         if mode != ["sample"]:
-            wave = read_columns(os.path.join(folder, "cm_ringing.txt"), ("time", "cm"))
-            percent, excursion, undershoot = ringing(wave["time"], wave["cm"])
-            figures.update(ringing_pct=percent, excursion_mv=excursion * 1e3, undershoot_mv=undershoot * 1e3)
+            found = cm_range.errors(os.path.join(folder, "cm_range.txt"), RANGE_LOADS, DIFFERENTIAL)
+            range_error, range_load, range_vd = cm_range.worst(found)
+            figures.update(range_error_mv=range_error, range_load_ua=range_load * 1e6, range_vd=range_vd)
+        wave = read_columns(os.path.join(folder, "cm_ringing.txt"), ("time", "cm"))
+        length = SETTLE_TIME if mode == ["long"] else SHORT_SETTLE_TIME
+        percent, excursion, undershoot = ringing(wave["time"], wave["cm"], length=length)
+        figures.update(ringing_pct=percent, excursion_mv=excursion * 1e3, undershoot_mv=undershoot * 1e3)
     except BenchError as error:
         print(f"cm.py: {error}", file=sys.stderr)
         return 1

@@ -17,7 +17,11 @@ vd outp outn 0
 ikick_p 0 outp dc 0 pulse(0 20u 500n 10p 10p 990p 100u)
 ikick_n 0 outn dc 0 pulse(0 20u 500n 10p 10p 990p 100u)
 
-* 1 in Monte Carlo samples, which judge the error and the leak only
+* common-mode load, positive into each output
+iload_p 0 outp dc 0
+iload_n 0 outn dc 0
+
+* 1 in Monte Carlo samples, which judge the error, the leak and the ringing
 vsample sample 0 {MC_MM_SWITCH}
 
 .include benches/nodesets.sp
@@ -45,10 +49,13 @@ foreach node bias_p leg_base mirror_p pump_n pump_p vcn_tri vcp_tri
   let guess = v(xdut.xbias.$node)
   alterparam nsb_$node = $&guess
 end
-foreach node vb fa_m fa_tail s2_m s2_tail pb gp gn d_p_1 d_n_1 cm_sp_1 cm_sn_1 cs_p cs_n cm_np_1 cm_nn_1 cn_p cn_n
+foreach node pb pa_a pa_b pa_tail fa_m vb fa_tail d_tail da na db gp gn d_p_1 d_n_1 cm_sp_1 cm_sn_1 cs_p cs_n cm_np_1 cm_nn_1 cn_p cn_n
   let guess = v(xdut.xcmfb.$node)
   alterparam nsc_$node = $&guess
+  set rest_{$node} = $&guess
 end
+let guess = v(ibias)
+set rest_ibias = $&guess
 foreach node dump s_p_up s_n_up s_p_dn s_n_dn
   let guess = v(xdut.xcore.$node)
   alterparam nsk_$node = $&guess
@@ -63,15 +70,27 @@ foreach state idle up dn both
   let dn_on = ($dn_cmp = 0) + ($both_cmp = 0)
   alterparam st_up = $&up_on
   alterparam st_dn = $&dn_on
-  reset
-  echo newton reset
   foreach code 2 7
     let bit0 = 1.8 * ($code - 2 * floor($code / 2))
     let bit1 = 1.8 * (floor($code / 2) - 2 * floor($code / 4))
     let bit2 = 1.8 * floor($code / 4)
-    alter vtrim0 dc = $&bit0
-    alter vtrim1 dc = $&bit1
-    alter vtrim2 dc = $&bit2
+    set trim0 = $&bit0
+    set trim1 = $&bit1
+    set trim2 = $&bit2
+
+    * the range source line is guessed between on and off from the pmos bias: nearest off at
+    * idle, nearer on with one source steered and nearest on with both. reset reloads the
+    * guesses but costs about 2 s on the extracted block, so it runs once a state.
+    let guess = $rest_pb + 0.6 - 0.15 * (($up_cmp = 0) + ($dn_cmp = 0)) - 0.3 * ($both_cmp = 0)
+    alterparam nsc_rp = $&guess
+    alterparam nsc_rpg = $&guess
+    if $code = 2
+      reset
+      echo newton reset
+    end
+    alter vtrim0 dc = $trim0
+    alter vtrim1 dc = $trim1
+    alter vtrim2 dc = $trim2
     echo "v-sweep v(outp) v(outn) i(vd)" > cm_{$state}_{$code}.txt
     foreach vd -1 0 1
       alter vd dc = $vd
@@ -86,18 +105,92 @@ foreach state idle up dn both
   end
 end
 
-* ringing at code 7, pump idle, from the operating point at Vd = 0; steps of 50 ns read the
-* undershoot within 0.1 percentage points of steps of 10 ns (doc/ci.rst)
+* 5 uA drawn from and pushed into both outputs, pump idle at code 7, corners only
 if sample < 0.5
   alterparam st_up = 0
   alterparam st_dn = 0
-  reset
-  alter vtrim0 dc = 1.8
-  alter vtrim1 dc = 1.8
-  alter vtrim2 dc = 1.8
-  tran 50n 20.5u 0 50n
-  let cm = (v(outp) + v(outn)) / 2
-  wrdata cm_ringing.txt cm
+  echo "load v-sweep v(outp) v(outn)" > cm_range.txt
+  foreach load -5e-6 5e-6
+    * the amplifier outputs and the range lines move far from rest under a load, so their
+    * guesses move with it, in proportion to the load and from the first operating point
+    let load_now = $load
+    let vpb = $rest_pb
+    let vibias = $rest_ibias
+    let drawn = -load_now / 5e-6 * (load_now lt 0)
+    let pushed = load_now / 5e-6 * (load_now gt 0)
+    let move_pa_a = $rest_pa_a + 0.02 * drawn - 0.02 * pushed
+    let move_pa_b = $rest_pa_b - 0.02 * drawn + 0.02 * pushed
+    let move_vb = $rest_vb + 0.17 * drawn - 0.12 * pushed
+    let move_gp = $rest_gp - 0.03 * drawn + 0.03 * pushed
+    let move_gn = $rest_gn - 0.03 * drawn + 0.02 * pushed
+    let move_da = $rest_da - 0.03 * drawn + 0.03 * pushed
+    let move_na = $rest_na + 0.02 * drawn - 0.02 * pushed
+    let move_db = $rest_db + 0.04 * drawn - 0.02 * pushed
+    let move_cs = $rest_cs_p + 0.1 * drawn - 0.02 * pushed
+    let move_cn = $rest_cn_p + 0.01 * drawn - 0.08 * pushed
+    let move_rp = 1.72 + (vpb - 1.54) * drawn
+    let move_rn = 0.06 + (vibias - 0.12) * pushed
+    alterparam nsc_pa_a = $&move_pa_a
+    alterparam nsc_pa_b = $&move_pa_b
+    alterparam nsc_vb = $&move_vb
+    alterparam nsc_gp = $&move_gp
+    alterparam nsc_gn = $&move_gn
+    alterparam nsc_da = $&move_da
+    alterparam nsc_na = $&move_na
+    alterparam nsc_db = $&move_db
+    alterparam nsc_cs_p = $&move_cs
+    alterparam nsc_cs_n = $&move_cs
+    alterparam nsc_cn_p = $&move_cn
+    alterparam nsc_cn_n = $&move_cn
+    alterparam nsc_rp = $&move_rp
+    alterparam nsc_rpg = $&move_rp
+    alterparam nsc_rn = $&move_rn
+    alterparam nsc_rng = $&move_rn
+    reset
+    echo newton reset
+    alter vtrim0 dc = 1.8
+    alter vtrim1 dc = 1.8
+    alter vtrim2 dc = 1.8
+    alter iload_p dc = $load
+    alter iload_n dc = $load
+    foreach vd -1 0 1
+      alter vd dc = $vd
+      op
+      echo newton op 1
+      rusage totiter
+      let point_outp = v(outp)
+      let point_outn = v(outn)
+      echo "$load $vd $&point_outp $&point_outn" >> cm_range.txt
+    end
+  end
+  alterparam nsc_pa_a = $rest_pa_a
+  alterparam nsc_pa_b = $rest_pa_b
+  alterparam nsc_vb = $rest_vb
+  alterparam nsc_gp = $rest_gp
+  alterparam nsc_gn = $rest_gn
+  alterparam nsc_da = $rest_da
+  alterparam nsc_na = $rest_na
+  alterparam nsc_db = $rest_db
+  alterparam nsc_cs_p = $rest_cs_p
+  alterparam nsc_cs_n = $rest_cs_n
+  alterparam nsc_cn_p = $rest_cn_p
+  alterparam nsc_cn_n = $rest_cn_n
+  alterparam nsc_rp = 0.85
+  alterparam nsc_rn = 0.15
+  alterparam nsc_rpg = 0.85
+  alterparam nsc_rng = 0.15
 end
+
+* ringing at code 7, pump idle, from the operating point at Vd = 0; the undershoot comes about
+* 60 ns after the kick, so steps of 10 ns, and the loop has settled 5 us after it (doc/ci.rst)
+alterparam st_up = 0
+alterparam st_dn = 0
+reset
+alter vtrim0 dc = 1.8
+alter vtrim1 dc = 1.8
+alter vtrim2 dc = 1.8
+tran 10n 5.5u 0 10n
+let cm = (v(outp) + v(outn)) / 2
+wrdata cm_ringing.txt cm
 .endc
 .end

@@ -3,37 +3,56 @@ import sys
 
 from benchdata import BenchError, newton, read_columns
 
-LOADS = (-5e-6, -2.5e-6, -1e-6, 0.0, 1e-6, 2.5e-6, 5e-6)
+LOADS = (-5e-6, 0.0, 5e-6)
+DIFFERENTIAL = (-1.0, 0.0, 1.0)
 COMMON_MODE = 0.9
 
 
-def errors(path):
-    """{load into each output in A: common-mode error in mV}"""
-    table = read_columns(path, ("load", "v(outp)", "v(outn)"))
+def errors(path, loads=LOADS, differential=DIFFERENTIAL):
+    """{(load into each output in A, Vd): common-mode error in mV} at every load and Vd given"""
+    table = read_columns(path, ("load", "v-sweep", "v(outp)", "v(outn)"))
     found = {}
-    for load, outp, outn in zip(table["load"], table["v(outp)"], table["v(outn)"]):
-        held = [value for value in LOADS if abs(load - value) < 1e-12]
-        if not held:
-            raise BenchError(f"{path}: unexpected load {load:g} A")
-        found[held[0]] = ((outp + outn) / 2 - COMMON_MODE) * 1e3
-    missing = [load for load in LOADS if load not in found]
+    for k, (load, swept) in enumerate(zip(table["load"], table["v-sweep"])):
+        held_load = [value for value in loads if abs(load - value) < 1e-12]
+        held_vd = [value for value in differential if abs(swept - value) < 1e-6]
+        if not held_load or not held_vd:
+            raise BenchError(f"{path}: unexpected point at a load of {load * 1e6:g} uA and Vd = {swept:g} V")
+        key = (held_load[0], held_vd[0])
+        if key in found:
+            raise BenchError(f"{path}: two points at a load of {key[0] * 1e6:g} uA and Vd = {key[1]:g} V")
+        outp, outn = table["v(outp)"][k], table["v(outn)"][k]
+        if abs(outp - outn - key[1]) > 1e-3:
+            raise BenchError(f"{path}: v(outp) - v(outn) is {outp - outn:.4f} V at Vd = {key[1]:g} V")
+        found[key] = ((outp + outn) / 2 - COMMON_MODE) * 1e3
+    missing = [(load, vd) for load in loads for vd in differential if (load, vd) not in found]
     if missing:
-        raise BenchError(f"{path}: no point at a load of {', '.join(f'{load * 1e6:g}' for load in missing)} uA")
+        where = ", ".join(f"{load * 1e6:g} uA and Vd = {vd:g} V" for load, vd in missing)
+        raise BenchError(f"{path}: no point at a load of {where}")
     return found
 
 
-def name(load):
-    if load == 0:
-        return "error_mv"
-    return f"error_{'pushed' if load > 0 else 'drawn'}_{abs(load) * 1e6:g}ua_mv".replace(".", "p")
+def worst(found):
+    """(|error| in mV, load, Vd) of the point farthest from the common-mode target"""
+    key = max(found, key=lambda point: abs(found[point]))
+    return abs(found[key]), key[0], key[1]
+
+
+def name(load, vd):
+    words = ["error"]
+    if load != 0:
+        words.append(f"{'pushed' if load > 0 else 'drawn'}_{abs(load) * 1e6:g}ua".replace(".", "p"))
+    if vd != 0:
+        words.append(f"vd_{'plus' if vd > 0 else 'minus'}{abs(vd):g}".replace(".", "p"))
+    return "_".join(words + ["mv"])
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         found = errors(os.path.join(folder, "cm_range.txt"))
-        figures = {name(load): error for load, error in found.items()}
-        figures["worst_mv"] = max(abs(error) for error in found.values())
+        figures = {name(load, vd): found[load, vd] for vd in DIFFERENTIAL for load in LOADS}
+        error, load, vd = worst(found)
+        figures.update(worst_mv=error, worst_load_ua=load * 1e6, worst_vd=vd)
         first, per_point, stepping = newton(os.path.join(folder, "run.log"))
         figures.update(newton_first_op=first, newton_per_point=per_point, newton_stepping=stepping)
     except BenchError as error:

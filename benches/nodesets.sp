@@ -23,19 +23,21 @@
 .nodeset v(xdut.xbias.pump_p)={nsb_pump_p} v(xdut.xbias.vcn_tri)={nsb_vcn_tri}
 .nodeset v(xdut.xbias.vcp_tri)={nsb_vcp_tri}
 
-* common-mode feedback
-.param nsc_vb=0.49 nsc_fa_m=0.47 nsc_fa_tail=0.20 nsc_s2_m=0.63 nsc_s2_tail=0.18 nsc_pb=0.63
-.param nsc_gp=0.53 nsc_gn=0.78 nsc_d_p_1=1.73 nsc_d_n_1=0.07
-.param nsc_cm_sp_1=1.73 nsc_cm_sn_1=1.73 nsc_cs_p=1.47 nsc_cs_n=1.47
-.param nsc_cm_np_1=0.07 nsc_cm_nn_1=0.07 nsc_cn_p=0.32 nsc_cn_n=0.32
-.nodeset v(xdut.xcmfb.vb)={nsc_vb} v(xdut.xcmfb.fa_m)={nsc_fa_m} v(xdut.xcmfb.fa_tail)={nsc_fa_tail}
-.nodeset v(xdut.xcmfb.s2_m)={nsc_s2_m} v(xdut.xcmfb.s2_tail)={nsc_s2_tail} v(xdut.xcmfb.pb)={nsc_pb}
-.nodeset v(xdut.xcmfb.gp)={nsc_gp} v(xdut.xcmfb.gn)={nsc_gn}
-.nodeset v(xdut.xcmfb.d_p_1)={nsc_d_p_1} v(xdut.xcmfb.d_n_1)={nsc_d_n_1}
-.nodeset v(xdut.xcmfb.cm_sp_1)={nsc_cm_sp_1} v(xdut.xcmfb.cm_sn_1)={nsc_cm_sn_1}
-.nodeset v(xdut.xcmfb.cs_p)={nsc_cs_p} v(xdut.xcmfb.cs_n)={nsc_cs_n}
-.nodeset v(xdut.xcmfb.cm_np_1)={nsc_cm_np_1} v(xdut.xcmfb.cm_nn_1)={nsc_cm_nn_1}
-.nodeset v(xdut.xcmfb.cn_p)={nsc_cn_p} v(xdut.xcmfb.cn_n)={nsc_cn_n}
+* common-mode feedback; the range lines start between on and off, from where Newton finds either
+.param nsc_pb=0.63 nsc_pa_a=0.87 nsc_pa_b=0.87 nsc_pa_tail=0.16 nsc_fa_m=0.60 nsc_vb=0.58
+.param nsc_fa_tail=0.17 nsc_d_tail=0.21 nsc_da=0.70 nsc_na=0.58 nsc_db=0.75 nsc_gp=0.61
+.param nsc_gn=0.69 nsc_rp=1.00 nsc_rn=0.15 nsc_rpg=1.00 nsc_rng=0.15 nsc_d_p_1=1.75
+.param nsc_d_n_1=0.05 nsc_cm_sp_1=1.75 nsc_cm_sn_1=1.75 nsc_cs_p=1.47 nsc_cs_n=1.47 nsc_cm_np_1=0.05
+.param nsc_cm_nn_1=0.05 nsc_cn_p=0.29 nsc_cn_n=0.29
+.nodeset v(xdut.xcmfb.pb)={nsc_pb} v(xdut.xcmfb.pa_a)={nsc_pa_a} v(xdut.xcmfb.pa_b)={nsc_pa_b}
+.nodeset v(xdut.xcmfb.pa_tail)={nsc_pa_tail} v(xdut.xcmfb.fa_m)={nsc_fa_m} v(xdut.xcmfb.vb)={nsc_vb}
+.nodeset v(xdut.xcmfb.fa_tail)={nsc_fa_tail} v(xdut.xcmfb.d_tail)={nsc_d_tail} v(xdut.xcmfb.da)={nsc_da}
+.nodeset v(xdut.xcmfb.na)={nsc_na} v(xdut.xcmfb.db)={nsc_db} v(xdut.xcmfb.gp)={nsc_gp}
+.nodeset v(xdut.xcmfb.gn)={nsc_gn} v(xdut.xcmfb.rp)={nsc_rp} v(xdut.xcmfb.rn)={nsc_rn}
+.nodeset v(xdut.xcmfb.rpg)={nsc_rpg} v(xdut.xcmfb.rng)={nsc_rng} v(xdut.xcmfb.d_p_1)={nsc_d_p_1}
+.nodeset v(xdut.xcmfb.d_n_1)={nsc_d_n_1} v(xdut.xcmfb.cm_sp_1)={nsc_cm_sp_1} v(xdut.xcmfb.cm_sn_1)={nsc_cm_sn_1}
+.nodeset v(xdut.xcmfb.cs_p)={nsc_cs_p} v(xdut.xcmfb.cs_n)={nsc_cs_n} v(xdut.xcmfb.cm_np_1)={nsc_cm_np_1}
+.nodeset v(xdut.xcmfb.cm_nn_1)={nsc_cm_nn_1} v(xdut.xcmfb.cn_p)={nsc_cn_p} v(xdut.xcmfb.cn_n)={nsc_cn_n}
 
 * pump sources and dump node
 .param nsk_dump=0.69 nsk_s_p_up=1.59 nsk_s_n_up=1.59 nsk_s_p_dn=0.2 nsk_s_n_dn=0.2
@@ -80,24 +82,6 @@ ranchor_xbias_pump_n xdut.xbias.pump_n 0 1e15
 ranchor_xbias_pump_p xdut.xbias.pump_p 0 1e15
 ranchor_xbias_vcn_tri xdut.xbias.vcn_tri 0 1e15
 ranchor_xbias_vcp_tri xdut.xbias.vcp_tri 0 1e15
-ranchor_xcmfb_vb xdut.xcmfb.vb 0 1e15
-ranchor_xcmfb_fa_m xdut.xcmfb.fa_m 0 1e15
-ranchor_xcmfb_fa_tail xdut.xcmfb.fa_tail 0 1e15
-ranchor_xcmfb_s2_m xdut.xcmfb.s2_m 0 1e15
-ranchor_xcmfb_s2_tail xdut.xcmfb.s2_tail 0 1e15
-ranchor_xcmfb_pb xdut.xcmfb.pb 0 1e15
-ranchor_xcmfb_gp xdut.xcmfb.gp 0 1e15
-ranchor_xcmfb_gn xdut.xcmfb.gn 0 1e15
-ranchor_xcmfb_d_p_1 xdut.xcmfb.d_p_1 0 1e15
-ranchor_xcmfb_d_n_1 xdut.xcmfb.d_n_1 0 1e15
-ranchor_xcmfb_cm_sp_1 xdut.xcmfb.cm_sp_1 0 1e15
-ranchor_xcmfb_cm_sn_1 xdut.xcmfb.cm_sn_1 0 1e15
-ranchor_xcmfb_cs_p xdut.xcmfb.cs_p 0 1e15
-ranchor_xcmfb_cs_n xdut.xcmfb.cs_n 0 1e15
-ranchor_xcmfb_cm_np_1 xdut.xcmfb.cm_np_1 0 1e15
-ranchor_xcmfb_cm_nn_1 xdut.xcmfb.cm_nn_1 0 1e15
-ranchor_xcmfb_cn_p xdut.xcmfb.cn_p 0 1e15
-ranchor_xcmfb_cn_n xdut.xcmfb.cn_n 0 1e15
 ranchor_xcore_dump xdut.xcore.dump 0 1e15
 ranchor_xcore_s_p_up xdut.xcore.s_p_up 0 1e15
 ranchor_xcore_s_n_up xdut.xcore.s_n_up 0 1e15
@@ -127,3 +111,30 @@ ranchor_xcore_g_p_dn_out xdut.xcore.g_p_dn_out 0 1e15
 ranchor_xcore_g_p_dn_dump xdut.xcore.g_p_dn_dump 0 1e15
 ranchor_xcore_g_n_dn_out xdut.xcore.g_n_dn_out 0 1e15
 ranchor_xcore_g_n_dn_dump xdut.xcore.g_n_dn_dump 0 1e15
+ranchor_xcmfb_pb xdut.xcmfb.pb 0 1e15
+ranchor_xcmfb_pa_a xdut.xcmfb.pa_a 0 1e15
+ranchor_xcmfb_pa_b xdut.xcmfb.pa_b 0 1e15
+ranchor_xcmfb_pa_tail xdut.xcmfb.pa_tail 0 1e15
+ranchor_xcmfb_fa_m xdut.xcmfb.fa_m 0 1e15
+ranchor_xcmfb_vb xdut.xcmfb.vb 0 1e15
+ranchor_xcmfb_fa_tail xdut.xcmfb.fa_tail 0 1e15
+ranchor_xcmfb_d_tail xdut.xcmfb.d_tail 0 1e15
+ranchor_xcmfb_da xdut.xcmfb.da 0 1e15
+ranchor_xcmfb_na xdut.xcmfb.na 0 1e15
+ranchor_xcmfb_db xdut.xcmfb.db 0 1e15
+ranchor_xcmfb_gp xdut.xcmfb.gp 0 1e15
+ranchor_xcmfb_gn xdut.xcmfb.gn 0 1e15
+ranchor_xcmfb_rp xdut.xcmfb.rp 0 1e15
+ranchor_xcmfb_rn xdut.xcmfb.rn 0 1e15
+ranchor_xcmfb_rpg xdut.xcmfb.rpg 0 1e15
+ranchor_xcmfb_rng xdut.xcmfb.rng 0 1e15
+ranchor_xcmfb_d_p_1 xdut.xcmfb.d_p_1 0 1e15
+ranchor_xcmfb_d_n_1 xdut.xcmfb.d_n_1 0 1e15
+ranchor_xcmfb_cm_sp_1 xdut.xcmfb.cm_sp_1 0 1e15
+ranchor_xcmfb_cm_sn_1 xdut.xcmfb.cm_sn_1 0 1e15
+ranchor_xcmfb_cs_p xdut.xcmfb.cs_p 0 1e15
+ranchor_xcmfb_cs_n xdut.xcmfb.cs_n 0 1e15
+ranchor_xcmfb_cm_np_1 xdut.xcmfb.cm_np_1 0 1e15
+ranchor_xcmfb_cm_nn_1 xdut.xcmfb.cm_nn_1 0 1e15
+ranchor_xcmfb_cn_p xdut.xcmfb.cn_p 0 1e15
+ranchor_xcmfb_cn_n xdut.xcmfb.cn_n 0 1e15

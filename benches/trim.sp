@@ -30,7 +30,7 @@ foreach node bias_p leg_base mirror_p pump_n pump_p vcn_tri vcp_tri
   let guess = v(xdut.xbias.$node)
   alterparam nsb_$node = $&guess
 end
-foreach node vb fa_m fa_tail s2_m s2_tail pb gp gn d_p_1 d_n_1 cm_sp_1 cm_sn_1 cs_p cs_n cm_np_1 cm_nn_1 cn_p cn_n
+foreach node pb pa_a pa_b pa_tail fa_m vb fa_tail d_tail da na db gp gn rp rn rpg rng d_p_1 d_n_1 cm_sp_1 cm_sn_1 cs_p cs_n cm_np_1 cm_nn_1 cn_p cn_n
   let guess = v(xdut.xcmfb.$node)
   alterparam nsc_$node = $&guess
 end

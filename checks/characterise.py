@@ -14,6 +14,7 @@ BENCHES = (
     ("cm", "chargepump-long", "Common mode, long form"),
     ("cm_range", "chargepump-long", "Common mode under a common-mode load"),
     ("clamp", "chargepump-long", "Dump clamp range"),
+    ("cm_startup", "chargepump-long", "Common mode at start-up and while slewing"),
     ("mismatch", "chargepump", "Up/down mismatch, short form"),
     ("cm", "chargepump", "Common mode, short form"),
     ("trim", "chargepump", "Trim"),

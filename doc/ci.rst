@@ -51,12 +51,14 @@ The bisection of the issue (cp_bias without its NMOS cascode-bias generator, the
 
 Mend. In the design, every nfet_01v8 of the steering logic, the cascode drivers and the trim switches is drawn at L = 0.2 um in place of 0.15 um, with the same widths (piloop/pump.tcl, netlists/cp_core.spice and cp_bias.spice). In the benches, the guesses of benches/nodesets.sp. The first-operating-point defaults lean the way that Newton recovers from: the pmos rails (vbp, vcp, bias_p) and the nmos pair tails low, the nmos rails (vbn, vcn) high. No tolerance, gmin or solver option was changed.
 
+The redesigned common-mode feedback (doc/sizing.rst) brought three more causes, found by operating points of the signoff decks at the five corners with scripts kept outside the project (not committed). Its range lines are either at a rail or conducting, and from a guess of the wrong state Newton fell back to gmin stepping. From a guess in between it finds either state, but the best level differs with the corner: the first operating point at ff_cold took 1,209 iterations with the driver diode da guessed at 0.75 V and 18 at 0.70 V, and the range source line at 0.85 V gave 20 to 23 a point at ss_hot and sf_hot, where 1.2 V gave 17. Under a 5 uA load the cascode sources cs_p and cs_n move by 0.1 V, and with every other node of the common-mode feedback at its exact value a guess of cs_n at rest still took 1,088 iterations where the exact one took 9. Mend, in the cm bench: the range source line is guessed from the PMOS bias pb of the first operating point, 0.6 V above it at idle, 0.45 V with one pump source steered and 0.3 V with both; the range sink line is guessed at 0.15 V; and the load points move the amplifier, range and cascode-source guesses in proportion to the load. A `reset`, which reloads the guesses, takes about 2 s on the extracted block, so the bench resets once per pump state and not per point: guesses that followed the last point, with a reset per point, took 81 s for a corner without its transient against 33 s without them. Loads of 1 and 2.5 uA in the long form cm_range fell back to gmin stepping from every guess tried, and one (+1 uA, Vd = +1 V at tt) landed on a false solution 524 mV high, so the long form keeps 0 and 5 uA. On the extracted block of commit e07904a the cm bench's first operating point takes 18 to 20 iterations and its later points 12 to 20, so cm_newton_point holds with no margin at ss_hot, ff_cold and fs_cold. In the Monte Carlo samples, which no Newton row judges, 8 of the 30 samples fell back to gmin stepping at one or more points and none stopped; with an earlier set of guesses one sample stopped on an overflow in a res_xhigh_po body during gmin stepping, which voids the run.
+
 tests/test_convergence_ngspice.py runs the short mismatch bench on the committed netlists at tt and fails above 150 iterations for the first operating point, above 20 a point or on any stepping. It read 10 and 9.3.
 
 Short and long forms
 --------------------
 
-The benches in signoff/chargepump.toml are short forms. Each keeps the points that decide its rows. The long forms in benches/long/, listed in signoff/characterise.toml, hold the full sweeps and the figures that no row judges. `make characterise` runs both forms with `signoff sim` on the extracted block at the five corners, holds each row's worst of the short form against the long form's with checks/short_long.py (a tenth of the row's limit), and writes doc/characterisation.rst.
+The benches in signoff/chargepump.toml are short forms. Each keeps the points that decide its rows. The long forms in benches/long/, listed in signoff/characterise.toml, hold the full sweeps and the figures that no row judges. `make characterise` runs both forms with `signoff sim` on the extracted block at the five corners, holds each row's worst of the short form against the long form's with checks/short_long.py (a tenth of the row's limit), and writes doc/characterisation.rst. The cm_range row of the short cm bench is held against the worst point of the long cm_range bench, which a row of the same name in signoff/characterise.toml reads.
 
 .. list-table::
    :header-rows: 1
@@ -68,8 +70,8 @@ The benches in signoff/chargepump.toml are short forms. Each keeps the points th
      - codes 0 and 7; outputs at 0.4, 0.9 and 1.4 V; idle, up and dn
      - codes 0, 2 and 7; outputs from 0.4 to 1.4 V in 0.1 V; pulse gain at codes 0 and 7 and outputs of 0.45, 0.9 and 1.35 V
    * - cm
-     - codes 2 and 7; Vd of -1, 0 and +1 V; idle, up, dn and both; ringing with steps of 50 ns, corners only
-     - Vd from -1 to +1 V in 0.5 V; ringing with steps of 10 ns
+     - codes 2 and 7; Vd of -1, 0 and +1 V; idle, up, dn and both; 5 uA drawn from and pushed into both outputs at code 7, idle, corners only; ringing with steps of 10 ns to 5 us after the kick
+     - Vd from -1 to +1 V in 0.5 V; the same load points; ringing with steps of 10 ns
    * - trim
      - all eight codes, idle, up and dn
      - the same
@@ -78,12 +80,17 @@ The benches in signoff/chargepump.toml are short forms. Each keeps the points th
      - the same
    * - cm_range
      -
-     - common-mode loads of 1, 2.5 and 5 uA drawn from and pushed into both outputs, idle, code 7
+     - no load and 5 uA drawn from and pushed into both outputs at Vd of -1, 0 and +1 V, idle, code 7
    * - clamp
      -
      - dump voltage with the sinks 3 % and 6 % strong and weak, idle, codes 0 and 7
+   * - cm_startup
+     -
+     - code 7, Vd held at 0; vdd and ibias ramped from 0 over 2 us, idle, to 30 us; up held from 1 to 4 us with 3 % of Ip drawn from both outputs, to 19 us
 
-The worst mismatch lies at code 7 and an output of 1.4 V at every corner, and in every one of the 30 samples at an end of the range (0.4 or 1.4 V) at code 0 or 7. The long and the short form gave the same figure in each of the 30 samples and at each corner (`signoff sim` of both forms, with samples, on the tree of commit 2e5afa0; the corners are in doc/characterisation.rst). At ff_cold the ringing reads 6.17 % with steps of 50 ns and 6.06 % with 10 ns; the error and leak figures of the two cm forms are the same at every corner and in every sample.
+The worst mismatch lies at code 7 and an output of 1.4 V at every corner, and in every one of the 30 samples at an end of the range (0.4 or 1.4 V) at code 0 or 7. The long and the short form gave the same figure in each of the 30 samples and at each corner (`signoff sim` of both forms, with samples, on the tree of commit 2e5afa0; the corners are in doc/characterisation.rst). With the redesigned common-mode feedback the undershoot comes about 60 ns after the kick, and steps of 50 ns read it 1.4 to 3.6 points above the long form's 10 ns at the five corners (`make characterise` on the tree of commit 91bfeda), more than the 2 points that checks/short_long.py allows; 20 ns still read 2.1 points high at fs_cold. The short form now takes steps of 10 ns over 5 us after the kick and gave the long form's figure at every corner (`signoff sim` of commit e07904a). The error and leak figures of the two cm forms are the same at every corner.
+
+The cm_startup bench reads how far the common mode strays from 0.9 V after the ramp and after up is asserted, and when it last enters 20 mV of 0.9 V after the ramp and after up is released. A common mode that is still outside at the end of the run is printed as the whole time to the end (28 and 15 us) with startup_recovered or slew_recovered at 0. Its transients run with steps of 10 ns. On the schematic of the previous cp_cmfb (commit 4d7de5e) at tt, steps of 5 and 2 ns moved the start-up excursion by at most 1.2 mV of 733 mV and the recovery by at most 8 ns of 21.46 us, and left the slewing figures within 0.1 mV.
 
 Bench times on two cores
 ------------------------
@@ -199,3 +206,8 @@ Earlier runs
 ------------
 
 The clean-clone CI runs of commits 2497a3b, 98c47cb and d9875c9 on an 8-core machine took 5,424 s (stopped), 6,295 s (failed) and 5,631 s. Every DC point of their benches needed gmin stepping, the mismatch bench took 139 s at tt on two cores and each cm run 185 to 276 s. A whole run of commit d3c5233 on two cores took 3,395 s, before cp_cmfb was drawn.
+
+Fault stage with the redesigned common-mode feedback
+----------------------------------------------------
+
+The two-core CI run of commit b231b65 (a clean clone, `taskset -c 0,1`, 4,610 s, exit 2) did not sign off. Its spec stage took 2,304 s, with a reset per point in the cm bench (mended in e07904a), and Monte Carlo sample 16 stopped on an overflow in a res_xhigh_po body during gmin stepping. Its fault stage took 1,937 s and missed cmfb_sense_open: on the extracted block of that layout fault the nets inside cp_cmfb carry names made from coordinates, so none of the cm bench's guesses land, every operating point falls back to gmin stepping, and at tt and fs_cold the run stopped on the same overflow. ss_hot, ff_cold and sf_hot read 466 to 474 mV, but an item with a run that gave no value does not count as failed. With source stepping in place of gmin stepping (`.option gminsteps=0`) the faulted run at tt stopped on the overflow as well. This is open.

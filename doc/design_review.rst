@@ -123,32 +123,32 @@ cp_cmfb departs from the form of Piloop architecture, section Common-mode feedba
      - serious
      - The correction range is about 2.5 uA per output, not 5 uA. With a common-mode load on both outputs, 1 uA costs 8 to 27 mV over the corners and 2.44 uA collapses the common mode (-287 to +891 mV). The common-mode devices reach triode under the cascode rails near 2.5 uA. With the up sources 3 % narrow, both switches on at code 7, the error is -97 to -272 mV.
      - Range devices that stay off at rest beside the long matched ones, or a cascode bias of their own, and a driver transconductance near 150 uA/V per output.
-     - Open. tests/test_cm_range_ngspice.py holds the error under ±1, ±2.5 and ±5 uA loads, five of its six cases fail and are listed in tests/misses. The plan's DR-2 case is not met.
+     - Done by the redesign (Review of the redesigned common-mode feedback): cm_range reads 2.73 to 4.44 mV at the five corners in the `signoff sim` runs of the cm bench on the extracted block of commit e07904a (corners, and 30 Monte Carlo samples at tt), and the five cases of tests/test_cm_range_ngspice.py pass and have left tests/misses.
    * - DR-13
      - serious
      - cm_error_mc fails. On the extracted block in the CI run of d9875c9, 1 of 30 samples exceeds 20 mV: sample 23 reads 23.7 mV (both on, code 7, Vd = +1 V); the 30 read 2.4 to 23.7 mV, mean 7.4 mV, sigma 4.7 mV. The pump's own mismatch needs more correction than DR-12 allows. The schematic Monte Carlo run first cited here (signoff sim with --schematic, made while the cm bench was written) read 21 of 30 over 20 mV and -748 mV at worst. That figure is not relied on: the run took each analysis from the last solution, which on the extracted block gave false solutions (doc/ci.rst, section Whole CI run with the common-mode feedback), and single instances with m= read the mismatch about sqrt(m) too wide (doc/sizing.rst).
      - As DR-12.
-     - Open, on the pending row cm_error_mc with the figure of the last sign-off.
+     - Done: cm_error_mc reads 11.45 mV at worst (sample 5) in the `signoff sim` runs of the cm bench on the extracted block of commit e07904a (corners, and 30 Monte Carlo samples at tt), and left signoff/pending.
    * - DR-14
      - serious
      - Nothing sets the DC level of vb, the fast amplifier's output. A steady correction of 0.3 to 1.5 uA drives it to a rail, and the loop then runs on the driver path alone: phase margin 20 to 46 deg and undershoot 15 to 28 % after the 20 fC kick at -0.5 to -1 uA of load. Five of the 30 samples of that schematic run were in this state at rest (a run with the doubts of DR-13). On the extracted block in the CI run of d9875c9, 3 of 30 samples ring past 20 % at rest (samples 2, 11 and 28: 24.9, 21.9 and 26.3 %). cm_ringing is judged at the corners at rest, where it holds.
      - A DC path for vb, for example a resistor of about 200 kOhm from vb to the mirror node, with wider mirror loads so that vb rests near 0.7 V. A schematic trial of this held the margin near 100 deg at rest and the undershoot at 3 to 5 %, but not the range of DR-12.
-     - Open. Not built.
+     - Done: xrvb gives vb a DC path, and cm_ringing_mc reads 9.82 % at worst (sample 10) in the `signoff sim` runs of the cm bench on the extracted block of commit e07904a (corners, and 30 Monte Carlo samples at tt).
    * - DR-15
      - moderate
      - Up held alone for 3 us at code 7 with the up sources 3 % narrow moves the common mode 45 to 68 mV, and one gate line falls to 0.00 to 0.07 uA and must slew back.
      - A floor current in each gate line, and the fixes of DR-12 and DR-14.
-     - Open. No bench holds a transient of a slewing state.
+     - Floors xfl_n and xfl_p hold each gate line at about 0.2 uA. The slewing case of the long form cm_startup, up held for 3 us at code 7 with 3 % of Ip drawn from both outputs before and during it, moves the common mode by 14.6 to 17.2 mV at the five corners and never leaves 20 mV (`make characterise` on the tree of commit 91bfeda). A step of the load is CR-1.
    * - DR-16
      - moderate
      - The quiescent current is the difference of 6.25 uA and about 5.8 uA, so mirror errors are multiplied about 14 times: 0.46 uA mean, 0.17 uA sigma and 0.015 uA least over 30 samples, 0.33 uA at fs_cold.
      - Set it by a ratio, near the plan's 1 uA.
-     - Open. The leak row of SR-1 holds with the present spread.
+     - Done: the quiescent current is a ratio of equal fingers plus the floor, 0.56 to 0.59 uA at the five corners on the schematic.
    * - DR-17
      - moderate
      - With vdd and ibias ramped over 2 us the common mode overshoots to 1.25 to 1.27 V and is still 13 to 44 mV high at 40 us. The sense node follows only about 0.71 of a fast common-mode step, because 0.2 pF of sense capacitance per resistor faces about 0.4 pF of input gates.
      - Sense capacitance at least five times the gate load on sense, or smaller input pairs.
-     - Open. No start-up bench.
+     - Sense capacitance 0.4 pF against 38.5 to 41.6 fF of gate load (ratio 9.6 to 10.4). Start-up is in the long form cm_startup and is listed in tests/misses (CR-4).
    * - DR-18
      - minor
      - The first loop-gain runs moved both input pairs off the sense node and so read the crossover high, and ran ss and ff with nominal passives.
@@ -161,6 +161,48 @@ cp_cmfb departs from the form of Piloop architecture, section Common-mode feedba
      - Reported against the Layout table in doc/sizing.rst.
 
 The review found no fault in the leak of SR-1 (mean 0.29 nA, sigma 1.27 nA over its own 30 samples), in the differential capacitance across the outputs, in the coupling-capacitor mismatch or in the supply current (184 to 199 uA over the corners against 300 uA).
+
+Review of the redesigned common-mode feedback
+---------------------------------------------
+
+cp_cmfb was redesigned for RR-3 (doc/sizing.rst, section Common-mode feedback). One reviewer with no part in the design got Piloop architecture, the specification and the draft netlist, and worked the DR-2 case, start-up and the worst corners by hand calculation and schematic runs at the five corners and over 60 Monte Carlo samples. The draft differed from the committed cell: each driver side split between its gate line and its range copy in the driver's own drain fingers (2 and 4), the matched devices were narrower and rested at about 1 uA, and xcr_p went to vss. The rows below are the review's findings with their cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Status
+   * - CR-1
+     - serious
+     - A common-mode load step larger than about 0.7 uA takes the outputs out of the control range for tens of microseconds. Up held alone for 3 us at code 7 with the up sources 3 % narrow moved the common mode by -410 to -825 mV for 24 to 33 us. Switching from idle into the DR-2 state gave -735 to -774 mV for 26 to 36 us, and a 5 uA step -951 to -1193 mV (drawn) and +934 to +1165 mV (pushed) for 30 to 51 us. The preamplifier's output drove the driver's tail above the source gate line, so the split devices left saturation and the matched source fell the wrong way, while the range source waited for its gate to cross the low-pass.
+     - Keep the driver in saturation at full imbalance, make the range path fast, and add a transient case with up held for 3 us and a 3 % offset.
+     - Open, in part. The driver stays in saturation (CR-2), and the slewing case of the long form cm_startup, with the 3 % load in place before up is asserted, stays within 20 mV (DR-15). A step still waits for the range path behind its low-pass. With the review's decks on the netlists of commit e07904a: up held for 3 us with the up sources 3 % narrow moves the common mode by -469 to -659 mV and is back within 20 mV 9.8 to 12.6 us after up is asserted; the step into the DR-2 state gives -716 to -749 mV for 27 to 38 us; 5 uA steps give -945 to -1175 mV drawn and +939 to +1178 mV pushed for 32 to 46 us. The low-pass is what keeps the loop stable under a steady load (CR-4), so a faster range path needs another form. Not in a test.
+   * - CR-2
+     - moderate
+     - At ff_cold the driver's split device toward gp was in triode at rest (Vds 23 mV against Vdsat 51 mV), so its 1:2 split read 0.46:2.13 uA, all correction went through the range path, and with 5 uA pushed the loop gain crossed unity three times.
+     - As CR-1.
+     - Done. The driver ends in the diodes xda_d and xdb_d, which stay above its tail, and mirrors make the split. On the schematic xd_a keeps 0.31 to 0.72 V across it against a Vdsat of 0.05 to 0.08 V at the five corners.
+   * - CR-3
+     - moderate
+     - The matched NMOS sinks were in triode at rest at every corner (cn_p 0.23 to 0.32 V against the 0.29 to 0.53 V their stack needed), the sink read 14 % under its diode at tt, the common-mode devices drove 5.3 to 9.6 nA across the filter at Vd = 0.9 V against the 5 nA of the leak budget, and cm_leak_mc read -5.98 nA at 3 sigma over the first 30 schematic samples.
+     - Wider NMOS sinks that saturate under vcn.
+     - Done. The matched sinks and their diode are 4/20 with two fingers in series, the sources 5/20 with four, and the quiescent current was lowered to about 0.58 uA. cm_leak_mc reads -3.51 and +3.26 nA in the `signoff sim` runs of the cm bench on the extracted block of commit e07904a (corners, and 30 Monte Carlo samples at tt).
+   * - CR-4
+     - moderate
+     - With vdd and ibias ramped over 2 us the common mode went to the rail for 6 to 12 us and was last outside 20 mV 11.4 to 30.5 us after the ramp, because xcr_p on vss held the range sources fully on while vdd rose.
+     - Tie xcr_p to vdd and shorten the range low-pass.
+     - Open. xcr_p is tied to vdd. The low-pass was not shortened, because with 2 segments and 0.4 pF the loop rang past 60 % under a steady 5 uA load at every corner. The common mode now sits near 0.5 V until the range gates have come down, overshoots to about 1.1 V and is back within 20 mV 20.3 to 24.6 us after the ramp at four corners and still 20.3 mV away at the end of the 30 us run at ss_hot (`make characterise` on the tree of commit 91bfeda). tests/test_cm_startup_ngspice.py holds 10 us at tt and is listed in tests/misses.
+   * - CR-5
+     - minor
+     - At fs_cold the preamplifier tail had 79 mV across it against a Vdsat of 81 mV.
+     - A lower Vgs in the input pair.
+     - Done. The input pair is 4/1 with two fingers, and the tail keeps 139 to 253 mV against a Vdsat of 80 to 132 mV on the schematic at the five corners.
+
+The review found the DR-2 case within 4.0 to 9.9 mV at the five corners, cm_range within 5.1 to 14.1 mV, the quiescent current set by ratios, the range devices off at rest, a DC path at every node, and phase margins of 65 to 78 deg at rest, all on the draft. One schematic Monte Carlo sample read +415 mV in one run and could not be reproduced with the same seed, so it was not reported.
 
 Review of the landed block
 --------------------------
@@ -190,4 +232,4 @@ A second reading of the landed pump and common-mode feedback, listed in Design r
      - serious
      - The common-mode loop reaches about 2.5 uA of correction against 5 uA, cm_error_mc reads 23.7 mV in one sample, and 3 of 30 samples ring past 20 % at rest.
      - Quiescent current by a ratio, range devices off at rest, a DC path at every amplifier node; rows cm_range and cm_ringing_mc.
-     - Open, with DR-12 to DR-17. The long form cm_range reads the error under common-mode loads at every corner. cm_range and cm_ringing_mc stand on signoff/pending.
+     - Done by the redesign of cp_cmfb (Review of the redesigned common-mode feedback). cm_range, cm_ringing_mc and cm_error_mc are met in the `signoff sim` runs of the cm bench on the extracted block of commit e07904a (corners, and 30 Monte Carlo samples at tt) and left signoff/pending.

@@ -630,35 +630,86 @@ The steering form is better and is the one drawn, which is the form of Piloop ar
 Common-mode feedback
 --------------------
 
-cp_cmfb holds the outputs' common mode at VDD/2 (templates/cp_cmfb.spice.tcl, sized by piloop/cmfb.tcl). Two 30 MOhm sense resistors average outp and outn onto the node sense, each with a 0.2 pF MiM capacitor across it, and a divider of two 3 MOhm resistors makes vcm. Every resistor is a chain of equal res_xhigh_po_0p35 segments of 101.7 um, 40 for a sense resistor and 4 for a divider half, whose length piloop/devices.tcl finds from the kit's resistance as it does for R2. Every capacitor of the cell is made of 0.2 pF MiM units (9.85 um square).
+cp_cmfb holds the outputs' common mode at VDD/2 (templates/cp_cmfb.spice.tcl, sized by piloop/cmfb.tcl). Two 30 MOhm sense resistors average outp and outn onto the node sense, each with a 0.2 pF MiM capacitor across it, and a divider of two 3 MOhm resistors makes vcm. The long resistors are chains of equal res_xhigh_po_0p35 segments of 101.7 um, whose length piloop/devices.tcl finds from the kit's resistance as it does for R2, and the short ones are segments of 13.59 um (100 kOhm). Every capacitor of the cell is made of 0.2 pF MiM units (9.85 um square).
 
-The loop has two paths from sense to the outputs, and both compare sense with vcm in an NMOS pair.
+One NMOS input pair compares sense with vcm, and every path to the outputs starts at its two outputs, so the paths share one offset.
 
 .. list-table::
    :header-rows: 1
 
-   * - Path
+   * - Stage
      - Devices
      - Role
-   * - Fast
-     - xfa_in, xfa_ref (40/1, 20 uA tail), PMOS mirror load, output vb; xcf_p and xcf_n, 1 pF from vb to each output
-     - Sets the crossover. vb moves the outputs through the coupling capacitors and carries no DC current into them.
+   * - Preamplifier
+     - xpa_s, xpa_r (4/1, two fingers each, 20 uA tail), loads xrl_a and xrl_b of 100 kOhm; outputs pa_a and pa_b
+     - A gain of about 6 ahead of every path.
+   * - Fast stage
+     - xfa_a, xfa_b (5 uA tail) with a PMOS mirror, output vb; xrvb, 200 kOhm from vb to the mirror node; xcf_p and xcf_n, 1 pF from vb to each output
+     - Sets the crossover through the coupling capacitors. xrvb gives vb its DC level.
    * - Driver
-     - xs2_s, xs2_r (20/2, 12.5 uA tail); each drain current less a fixed 5.5 uA (xx_p, xx_n) feeds a diode-connected gate line, gp for the sources and gn (through the mirror xs2_md, xs2_mm) for the sinks
-     - Supplies the steady correction, about 80 uA/V per output near rest at tt and half that once one gate line has cut off.
-   * - Common-mode devices
-     - xcm_sp/sn (pfet) and xcm_np/nn (nfet), each two 20 um devices in series, cascoded by xcc_* on vcp and vcn; xccm_p and xccm_n, 1 pF from each output to vss
-     - A source and a sink on each output, 0.44 uA each at rest at tt.
+     - xd_a, xd_b (six fingers each, 5 uA tail) into the PMOS diodes xda_d and xdb_d; the mirrors xna_m and xdb_m take one sixth of each side into the gate lines gp and gn, and xna_r and xdb_r take five sixths into the range lines rp and rn
+     - The gate lines set the matched devices. The range lines carry their copy less a threshold of one 2.5 uA unit (xth_p, xth_n), so they conduct only when a side carries more than 3 uA of its 2.5 uA at rest.
+   * - Matched devices
+     - xcm_sp/sn (pfet 5/20, four fingers, two in series) and xcm_np/nn (nfet 4/20, two fingers, two in series), each a 1:1 copy of its diode xd_p or xd_n; floor currents xfl_n and xfl_p of about 0.2 uA in the gate lines
+     - A source and a sink on each output, 0.56 to 0.59 uA each at rest. They set the idle leak.
+   * - Range devices
+     - xrg_sp/sn (pfet 2/1, twelve fingers) and xrg_np/nn (nfet 2/1, sixteen fingers) beside the matched devices under the same cascodes; gates behind a low-pass of 6 MOhm (xrf_p, xrf_n) and 1.6 pF (xcr_p to vdd, xcr_n to vss) from the range diodes xrg_pd and xrg_nd
+     - Off at rest: at most 1 pA in the sources and 4 nA in the sinks (sf_hot), on the schematic. They supply the correction beyond the matched devices.
+   * - Cascodes and capacitors
+     - xcc_* on vcp and vcn; xccm_p and xccm_n, 1 pF from each output to vss
+     - Each output carries 2 pF of common-mode capacitance, half to vss and half to vb.
 
-Each output carries 2 pF of common-mode capacitance, half to vss and half to vb. Both halves sit in series across the outputs in the differential mode, where vb does not move, so c_cm/2 of the SPEC is unchanged and the filter sizing of doc/loop.rst holds.
+Every current that sets a quiescent point is a ratio of equal fingers: the tails and thresholds are units of the ibias mirror, and the gate lines take a fixed share of the driver through mirrors. The matched devices rest at the line current, one twelfth of the driver's 5 uA plus the floor, about 0.58 uA at every corner in place of the plan's 1 uA, because the idle leak of SR-1 scales with it: a draft at 1.0 uA read 5.37 nA at 3 sigma on the extracted block. Because the driver's sides end in diodes and the split is made by mirrors, the split does not depend on the region of the driver devices, which matters when the preamplifier is driven hard. Every node has a DC path: vb through xrvb, the range gates through their low-pass, and the range lines through their threshold devices, which hold them at the rail when the copy is below the threshold.
 
-This departs from the form of Piloop architecture, section Common-mode feedback, in three ways, and the rows DR-12 to DR-19 of doc/design_review.rst hold the review of that form. The plan's single path through the common-mode devices cannot meet both the error row and the leak row of SR-1. The error row needs about 150 uA/V per output, which with 2 pF puts the crossover near 12 MHz, while devices that match to the 0.2 % that SR-1 asks for are long and wide and put the poles of their gate lines near 0.5 MHz. In this design the fast path sets the crossover and the driver path only needs to be flat to about 1 MHz, where the fast path has already taken over. The quiescent current of a common-mode device is the driver's half tail less the fixed offset, about 0.44 uA at tt (0.19 uA sigma over 30 samples) rather than about 1 uA, because the leak scales with it. The common-mode devices are two series devices because the kit's models end at L = 20 um.
+The range path is slow on purpose. A range device conducts as the copy crosses its threshold, and beyond it the path gives several hundred uA/V per output. Without the 6 MOhm and 1.6 pF low-pass (about 10 us), the loop rings past 60 % at every corner with 5 uA drawn from both outputs (schematic runs with 2 segments and 0.4 pF). With it, the range path is negligible near the crossover, which the fast stage sets.
 
-The correction range falls short of the plan. With a common-mode load into both outputs at tt (tests/test_cm_range_ngspice.py, schematic), -1 uA costs 9 mV, +1 uA costs 23 mV, and 2.5 uA either way collapses the common mode. The long common-mode devices that SR-1 needs run into triode under the cascode rails before they reach 2.5 uA, and the driver loses half its transconductance when one gate line cuts off at its 0.44 uA quiescent current. The DC points of the cm bench at the five corners need well under 1 uA and stay within 3.7 mV, but Monte Carlo samples whose pump sinks are a few percent stronger than the sources need more, so cm_error_mc is missed (doc/design_review.rst, DR-12 to DR-14). The fast amplifier's output vb has no DC path of its own, so a steady correction drives it to a rail and the loop then runs on the driver path alone, with less phase margin.
+The gate load on sense is the input device xpa_s, 38.5 to 41.6 fF of Cgg at the five corners in the schematic operating point, against 0.4 pF of sense capacitance, a ratio of 9.6 to 10.4.
 
-signoff judged the cm bench on the extracted block in the CI run of commit d9875c9 (a clean clone, 8 cores). At the five corners cm_error reads 2.11 (sf_hot) to 3.58 mV (fs_cold) against 20 mV and cm_ringing 2.41 (ss_hot) to 6.14 % (ff_cold) against 20 %. Over 30 Monte Carlo samples at tt, the idle leak through the floating source has a mean of -0.064 nA and a sigma of 1.138 nA, so the row cm_leak_mc reads -3.48 and +3.35 nA against 5 nA. cm_error reads 2.41 to 23.74 mV, over 20 mV in sample 23 only, so cm_error_mc stays on signoff/pending. Three samples ring past 20 % at rest (DR-14).
+Figures
+~~~~~~~
 
-The loop was broken at sense, at the gates of both input pairs, with `python3 checks/cm_loop.py`, which runs the schematic netlists with the models of each corner of the specification, resistors and capacitors included. The gain is -v(sense)/v(sense_in) with the pump idle at code 7 and Vd = 0. A copy of each input transistor, its drain tied to its source, keeps the gate load on sense.
+`signoff sim signoff/chargepump.toml cm` on the extracted block of commit e07904a (corners with --samples 0, and --corner tt with the 30 fixed-seed samples). The supply figures are from `signoff run` on the extracted block of the tree of commit 91bfeda, whose supply bench and netlists are those of e07904a.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - error_mv
+     - range_error_mv (5 uA)
+     - ringing_pct
+     - idd_ua
+   * - tt
+     - 1.129
+     - 3.106
+     - 7.11
+     - 179.1
+   * - ss_hot
+     - 1.820
+     - 4.444
+     - 1.72
+     - 187.7
+   * - ff_cold
+     - 1.038
+     - 2.755
+     - 8.84
+     - 173.7
+   * - sf_hot
+     - 1.381
+     - 3.902
+     - 2.59
+     - 195.4
+   * - fs_cold
+     - 1.078
+     - 2.734
+     - 11.00
+     - 177.0
+
+Over the 30 samples at tt, cm_error_mc reads 0.657 to 11.45 mV (sample 5), cm_ringing_mc 3.58 to 9.82 % (sample 10), and the idle leak has a mean and 3 sigma of -3.51 and +3.26 nA against 5 nA (cm_leak_mc). Every row of the common-mode feedback is met.
+
+Loop margin
+~~~~~~~~~~~
+
+The loop was broken at sense, at the gate of the input device, with `python3 checks/cm_loop.py`, which runs the schematic netlists with the models of each corner of the specification, resistors and capacitors included. The gain is -v(sense)/v(sense_in) with the pump idle at code 7 and Vd = 0. A copy of the input transistor, its drain tied to its source, keeps the gate load on sense.
 
 .. list-table::
    :header-rows: 1
@@ -668,27 +719,27 @@ The loop was broken at sense, at the gates of both input pairs, with `python3 ch
      - Phase margin (deg)
      - Least phase above unity gain (deg)
    * - tt
-     - 1.641
-     - 97.6
-     - -122.4
+     - 12.45
+     - 52.8
+     - -125.8
    * - ss_hot
-     - 1.802
-     - 83.3
-     - -118.1
+     - 6.87
+     - 67.2
+     - -111.8
    * - ff_cold
-     - 0.964
-     - 97.6
-     - -126.4
+     - 15.52
+     - 45.5
+     - -133.5
    * - sf_hot
-     - 1.517
-     - 93.3
-     - -121.0
+     - 9.54
+     - 61.5
+     - -117.0
    * - fs_cold
-     - 1.860
-     - 98.1
-     - -123.2
+     - 15.05
+     - 46.3
+     - -132.2
 
-The margin is least at ss_hot, 83.3 deg at 1.80 MHz. Wherever the gain exceeds one the phase stays above -127 deg, least where the driver path hands over to the fast path. With --ringing the script also computes the common-mode impedance of the closed loop from an .ac run at tt and turns it into the response to a charge impulse. At tt the predicted undershoot after a 20 fC kick is 4.6 %, against 6.1 % from the transient of benches/cm.sp on the same schematic (tests/test_cm_ringing_ngspice.py, which holds the two within a factor of 1.45).
+The margin is least at ff_cold, 45.5 deg at 15.5 MHz, where the preamplifier has most gain. These runs are on the schematic netlists of commit 91bfeda, not on the extracted block. With --ringing the script computes the common-mode impedance of the closed loop at tt and turns it into the response to a charge impulse: it predicts an undershoot of 11.49 % after a 20 fC kick, against 12.24 % from the transient of the long form of the cm bench on the same schematic (tests/test_cm_ringing_ngspice.py, which holds the two within a factor of 1.45).
 
 Layout and area
 ---------------
@@ -715,22 +766,22 @@ layout/cp_core.tcl and layout/cp_bias.tcl draw the two cells in Magic Tcl, and l
    * - Whole block, pump only
      - 58,501 (areas.txt), 58,587 (signoff)
      - about 46,500 with CMFB, sense resistors and filter
-   * - CMFB (cp_cmfb), amplifiers and common-mode devices
-     - 4,459
+   * - CMFB (cp_cmfb), amplifiers, common-mode and range devices
+     - 8,979
      - 2,500
-   * - Sense resistors (with the vcm divider in cp_cmfb)
-     - 8,277
+   * - Sense resistors with the vcm divider and the range low-pass (segments of 101.7 um), and the short resistors (13.59 um)
+     - 9,715 and 136
      - 12,000
-   * - Sense, coupling and common-mode capacitors with their dummy ring
-     - 7,886
+   * - Sense, coupling, common-mode and low-pass capacitors with their dummy ring
+     - 12,002
      - part of the filter's 19,000
    * - cp_cmfb whole
-     - 32,074 (areas.txt): the three regions above, guard rings 454, channels and edges 10,998; 32,142 (signoff)
+     - 56,951 (areas.txt): the regions above, guard rings 665, channels and edges 25,454; 57,036 (signoff)
      - 2,500 + 12,000 + its share of 19,000
    * - Whole block with cp_cmfb, no filter yet
-     - 106,853 (signoff)
+     - 135,070 (signoff)
      - about 46,500 with the filter, stretch row 50,000
 
-layout/cp_cmfb.tcl draws cp_cmfb with the kit's generators for its resistors and MiM units (layout/passives.tcl). The sense resistors and the divider stand in one row of 101.7 um segments, the sense pair interleaved A B A B and the divider A B B A, with a shorted dummy segment at each end. The MiM units form one array in a complete ring of dummy units tied to vss, each capacitor of outp point-symmetric to its partner on outn. Each common-mode stack shares a common centroid with its diode stack, the matched pairs stand in A B B A order with a dummy at each end, the PMOS rows sit in an n-well ring tied to vdd, and the whole cell is inside one p+ ring tied to vss. The cp_cmfb figures are from the build of commit c3e0d68. The amplifier and common-mode devices take 1.8 times their budget, most of it the long common-mode devices that SR-1 asks for. About a third of the cell is empty space beside the narrow transistor rows, under the width that the resistor row sets.
+layout/cp_cmfb.tcl draws cp_cmfb with the kit's generators for its resistors and MiM units (layout/passives.tcl). The long segments stand in one row, the sense pair interleaved A B A B and the divider and the low-pass pair each A B B A, with a shorted dummy segment at each end. The short segments stand in a second row, xrl_a, xrvb, xrvb, xrl_b, with a dummy at each end. The MiM units form one array of 5 by 8 in a complete ring of dummy units tied to vss, each capacitor of outp point-symmetric to its partner on outn and xcr_p to xcr_n. Each common-mode stack shares a common centroid with its diode stack, the matched pairs stand in A B B A order with a dummy at each end, the ratio groups of the driver's mirrors are interleaved about their middle with end dummies (a group with an odd finger count is drawn at twice the fingers of half the width), the PMOS rows sit in an n-well ring tied to vdd, and the whole cell is inside one p+ ring tied to vss. The cp_cmfb figures are from the build of commit 91bfeda. The wide PMOS common-mode stacks (14 units of about 21 um in a row) set the cell's width at 293 um, and a little under half of the cell is channels and row ends beside narrower rows.
 
 The pump core is 3.7 times its budget and the bias and trim cell 5.8 times. About half of each is routing channels and row ends: every device has its own pins on metal 2, and the rows keep the widths of their widest members. The wider cascodes and sinks that the tables ask for added about 12,500 um2 to the pump core. The budget of Piloop architecture, section Layout, leaves 33,500 um2 for the CMFB, the sense resistors and the filter, so with the pump as drawn the block would come to about 92,000 um2. Shrinking the pump means sharing channels between rows, abutting devices with common diffusion, and cp_bias drawn as one interleaved array rather than rows. None of that was tried in this change.

@@ -54,13 +54,23 @@ proc wider {names} {
     return $widest
 }
 
-# one-finger units of a pair in ABBA order, a dummy unit at each end
+# units of a pair in ABBA order, a dummy unit at each end. a long pair
+# takes units of up to four fingers while each side keeps an even count,
+# which saves pins
 proc pair {a b} {
-    set units [units_of [list $a $b]]
+    set fingers [units_of [list $a $b]]
+    set nf 1
+    foreach k {4 3 2} {
+        if {$fingers % $k == 0 && ($fingers / $k) % 2 == 0} {
+            set nf $k
+            break
+        }
+    }
+    set units [expr {$fingers / $nf}]
     set dummy [wider [list $a $b]]
     set items [list [list dummy $dummy 1]]
     foreach name [join [rows::pattern [dict create $a $units $b $units] 1 [expr {2 * $units}]]] {
-        lappend items [list unit $name 1]
+        lappend items [list unit $name $nf]
     }
     lappend items [list dummy $dummy 1]
 }
@@ -88,6 +98,42 @@ proc centred {names {reversed 0}} {
     lappend items [list dummy $dummy 1]
 }
 
+# one-finger units of devices in ratio, each device's units spread evenly
+# over one half of the row and mirrored into the other, a dummy unit at
+# each end. an odd count has no mirror image, so such a group is drawn at
+# twice the fingers of half the width
+proc ratio {names} {
+    set widths [lsort -unique [lmap name $names {dict get [rows::device $name] w}]]
+    if {[llength $widths] != 1} {
+        error "cp_cmfb: [join $names {, }] have fingers of [join $widths {, }] um, not one width"
+    }
+    set odd 0
+    foreach name $names {
+        if {[dict get [rows::device $name] m] % 2} {
+            set odd 1
+        }
+    }
+    if {$odd} {
+        foreach name $names {
+            rows::fold $name 2
+        }
+    }
+    set labels [dict create]
+    set total 0
+    foreach name $names {
+        set units [expr {[dict get [rows::device $name] m] / 2}]
+        dict set labels $name $units
+        incr total $units
+    }
+    set half [join [rows::pattern $labels 1 $total]]
+    set dummy [lindex $names 0]
+    set items [list [list dummy $dummy 1]]
+    foreach name [concat $half [lreverse $half]] {
+        lappend items [list unit $name 1]
+    }
+    lappend items [list dummy $dummy 1]
+}
+
 proc devices {names} {
     set items {}
     foreach name $names {
@@ -101,59 +147,89 @@ set widest 5
 foreach name [dict keys [dict get $netlist devices]] {
     fold_to $name $widest
 }
-set pairs {{xfa_in xfa_ref} {xs2_s xs2_r} {xfa_ld xfa_mr} {xs2_md xs2_mm} {xcc_np xcc_nn} {xcc_sp xcc_sn}}
+set pairs {{xpa_s xpa_r} {xfa_a xfa_b} {xd_a xd_b} {xfa_ld xfa_mr} {xda_d xda_m} {xcc_np xcc_nn} {xcc_sp xcc_sn}
+    {xrg_np xrg_nn} {xrg_sp xrg_sn}}
 foreach pair $pairs {
     even $pair
 }
 
-# rows from the bottom: amplifier and cascodes, then the cm stacks with their
-# diodes, nmos below pmos
+# rows from the bottom: preamplifier, fast stage, driver and range
+# devices, then the nmos cm stacks with the tails and the nmos mirror, the
+# pmos cm stacks alone, which set the width, and the pmos loads, mirrors
+# and single devices
 set region {{region "amplifier and cm devices"}}
-rows::row n N [concat $region [pair xfa_in xfa_ref] {{gap 0.3}} [pair xs2_s xs2_r]]
-rows::row n FS [concat $region [pair xcc_np xcc_nn] {{gap 0.3}} [devices {xfa_tail xs2_tail xx_n xpb_n}]]
-rows::row n N [concat $region [centred {xcm_np_1 xd_n_1 xcm_nn_1}]]
-rows::row n FS [concat $region [centred {xcm_np_2 xd_n_2 xcm_nn_2} 1]]
+set gap {{gap 0.3}}
+rows::row n N [concat $region [pair xpa_s xpa_r] $gap [pair xfa_a xfa_b] $gap [pair xd_a xd_b] \
+    $gap [pair xcc_np xcc_nn] $gap [pair xrg_np xrg_nn] $gap [devices {xth_n xfl_n xrg_nd}]]
+rows::row n FS [concat $region [centred {xcm_np_1 xd_n_1 xcm_nn_1}] $gap [devices {xpb_n xpa_tail xfa_tail xd_tail}]]
+rows::row n N [concat $region [centred {xcm_np_2 xd_n_2 xcm_nn_2} 1] $gap [ratio {xna_d xna_m xna_r}]]
 rows::row p N [concat $region [centred {xcm_sp_1 xd_p_1 xcm_sn_1}]]
 rows::row p FS [concat $region [centred {xcm_sp_2 xd_p_2 xcm_sn_2} 1]]
-rows::row p N [concat $region [pair xcc_sp xcc_sn] {{gap 0.3}} [pair xfa_ld xfa_mr] {{gap 0.3}} \
-    [pair xs2_md xs2_mm] {{gap 0.3}} [devices {xx_p xpb_d}]]
+rows::row p N [concat $region [pair xfa_ld xfa_mr] $gap [pair xda_d xda_m] $gap [ratio {xdb_d xdb_m xdb_r}] \
+    $gap [pair xrg_sp xrg_sn] $gap [pair xcc_sp xcc_sn] $gap [devices {xfl_p xpb_d xth_p xrg_pd}]]
 
-# resistor row: the sense pair from outp and outn interleaved segment by
-# segment, the vcm divider beside it in ABBA order
+# resistor rows, one for each segment length, longest first. the long row
+# holds the sense pair from outp and outn interleaved segment by segment.
+# other chains pair up by name: two of one segment each go to the ends of
+# their row, longer pairs stand in ABBA order
 set resistors [dict get $netlist resistors]
 set sense {}
-set divider {}
+set lengths {}
 dict for {name resistor} $resistors {
     if {[dict get $resistor body] ne "vss"} {
         error "cp_cmfb: $name has its body on [dict get $resistor body], not vss"
     }
     if {[lindex [dict get $resistor ends] 0] in {outp outn} || [lindex [dict get $resistor ends] 1] in {outp outn}} {
         lappend sense $name
-    } else {
-        lappend divider $name
     }
+    dict lappend lengths [dict get $resistor l] $name
 }
-if {[llength $sense] != 2 || [llength $divider] != 2} {
-    error "cp_cmfb: sense resistors [join $sense {, }] and divider [join $divider {, }], not two of each"
-}
-set lengths [lsort -unique [lmap name [dict keys $resistors] {dict get $resistors $name l}]]
-if {[llength $lengths] != 1} {
-    error "cp_cmfb: resistor segments of lengths [join $lengths {, }] share one row"
+if {[llength $sense] != 2} {
+    error "cp_cmfb: sense resistors [join $sense {, }], not two"
 }
 set counts [lmap name $sense {llength [dict get $resistors $name segments]}]
 if {[lindex $counts 0] != [lindex $counts 1]} {
     error "cp_cmfb: sense resistors of [join $counts { and }] segments"
 }
-set pattern {}
-for {set index 0} {$index < [lindex $counts 0]} {incr index} {
-    lappend pattern {*}$sense
+set order [lsort -real -decreasing [dict keys $lengths]]
+foreach name $sense {
+    if {[dict get $resistors $name l] != [lindex $order 0]} {
+        error "cp_cmfb: sense resistor $name is not of the longest segments"
+    }
 }
-set labels [dict create]
-foreach name $divider {
-    dict set labels $name [llength [dict get $resistors $name segments]]
+
+set resistor_rows {}
+foreach l $order {
+    set groups [dict create]
+    foreach name [lsort [dict get $lengths $l]] {
+        if {$name ni $sense} {
+            dict lappend groups [regsub {_[^_]+$} $name {}] $name
+        }
+    }
+    set left {}
+    set middle {}
+    set right {}
+    if {$l == [lindex $order 0]} {
+        for {set index 0} {$index < [lindex $counts 0]} {incr index} {
+            lappend middle {*}$sense
+        }
+    }
+    dict for {base names} $groups {
+        set labels [dict create]
+        foreach name $names {
+            dict set labels $name [llength [dict get $resistors $name segments]]
+        }
+        set units [lsort -unique [dict values $labels]]
+        if {[llength $names] == 2 && $units eq "1"} {
+            lappend left [lindex $names 0]
+            set right [concat [lindex $names 1] $right]
+        } else {
+            set total [tcl::mathop::+ {*}[dict values $labels]]
+            lappend middle {*}[join [rows::pattern $labels 1 $total]]
+        }
+    }
+    lappend resistor_rows $l [concat $left $middle $right]
 }
-set total [tcl::mathop::+ {*}[dict values $labels]]
-lappend pattern {*}[join [rows::pattern $labels 1 $total]]
 
 # mim matrix: every p capacitor point-symmetric to its n partner about the
 # middle, pairs spread evenly over the cells from the middle outwards
@@ -172,12 +248,14 @@ proc mim_matrix {capacitors} {
             error "cp_cmfb: capacitor $name is not one of a _p and _n pair"
         }
     }
+    # fewest cells, and the flattest grid of those, because the array
+    # stands beside the resistor rows, which are taller
     set best {}
     for {set rows 1} {$rows <= $total} {incr rows} {
         set columns [expr {($total + $rows - 1) / $rows}]
         set key [list [expr {($rows + 2) * ($columns + 2)}] [expr {$columns - $rows}]]
-        if {$columns <= $rows && ($best eq "" || [lindex $key 0] < [lindex $best 0] \
-                || ([lindex $key 0] == [lindex $best 0] && [lindex $key 1] > [lindex $best 1]))} {
+        if {$best eq "" || [lindex $key 0] < [lindex $best 0] \
+                || ([lindex $key 0] == [lindex $best 0] && [lindex $key 1] > [lindex $best 1])} {
             set best [list {*}$key $rows $columns]
         }
     }
@@ -263,31 +341,76 @@ if {[llength $side] != 1} {
 set matrix [mim_matrix $capacitors]
 set plates [dict map {name capacitor} $capacitors {list [dict get $capacitor top] [dict get $capacitor bottom]}]
 
-# passives in a cell of their own, so that their size is known before the rows are placed
+# the two top-plate nets with the most units join on metal4, the rest on metal5
+set load [dict create]
+dict for {name capacitor} $capacitors {
+    dict incr load [dict get $capacitor top] [dict get $capacitor units]
+}
+set over [lrange [dict keys [lsort -stride 2 -index 1 -integer -decreasing $load]] 2 end]
+
+# passives in a cell of their own, so that their size is known before the
+# rows are placed, side by side with their lower edges on one line
 load cp_cmfb_passives
-set resistor_row [passives::resistors 0 0 [lindex $lengths 0] $pattern]
-set mim_x [expr {[lindex [dict get $resistor_row box] 2] + 3.0}]
-set mim [passives::capacitors $mim_x 0 $side $matrix $plates]
+set x 0.0
+set blocks {}
+foreach {l pattern} $resistor_rows {
+    set row [passives::resistors $x 0 $l $pattern]
+    lappend blocks $row
+    set x [expr {[lindex [dict get $row box] 2] + 3.0}]
+}
+set mim [passives::capacitors $x 0 $side $matrix $plates $over]
+
+# terminals on the lower edge of the passives by net
+set above {}
+foreach row $blocks {
+    dict for {name pair} [dict get $row terminals] {
+        foreach point $pair net [dict get $resistors $name ends] {
+            lappend above [list $net {*}$point 0.4]
+        }
+    }
+    lappend above [list vss {*}[dict get $row vss] 0.4]
+}
+dict for {net point} [dict get $mim terminals] {
+    lappend above [list $net {*}$point 0.4]
+}
+
+# chain ends at the top of a row come down on metal3 beside its ring, one
+# on each side
+set index 0
+set sides {}
+foreach terminal $above {
+    lassign $terminal net x y width
+    if {$y > 0} {
+        foreach row $blocks {
+            lassign [dict get $row box] bx0 by0 bx1 by1
+            if {$x > $bx0 && $x < $bx1} {
+                break
+            }
+        }
+        set down [expr {$x < ($bx0 + $bx1) / 2 ? $bx0 - 1.0 : $bx1 + 1.0}]
+        if {$down in $sides} {
+            error "cp_cmfb: two chain ends at the top of one row leave on one side"
+        }
+        lappend sides $down
+        set rise [expr {$by1 + 1.0}]
+        layout::wire m3 0.4 [list $x $y] [list $x $rise] [list $down $rise] [list $down [expr {$by0 + 0.2}]]
+        lset above $index [list $net $down $by0 $width]
+    }
+    incr index
+}
 save cp_cmfb_passives
-foreach cell [list [dict get $resistor_row cell] [dict get $mim cell]] {
+foreach cell [concat [lmap row $blocks {dict get $row cell}] [dict get $mim cell]] {
     load $cell
     save $cell
 }
 
-# size of the passives, and their terminals on the lower edge by net
+# size of the passives
 load cp_cmfb_passives
 select top cell
 set scale [expr {[layout::internal] / 1000.0}]
 lassign [lmap value [box values] {expr {$value * $scale}}] px0 py0 px1 py1
-set above {}
-dict for {name pair} [dict get $resistor_row terminals] {
-    foreach point $pair net [dict get $resistors $name ends] {
-        lappend above [list $net {*}$point 0.4]
-    }
-}
-lappend above [list vss {*}[dict get $resistor_row vss] 0.4]
-dict for {net point} [dict get $mim terminals] {
-    lappend above [list $net {*}$point 0.4]
+if {abs($px0) > 0.001 || abs($py0) > 0.001} {
+    error "cp_cmfb: the passives reach past their lower left corner to $px0 $py0"
 }
 set tops [lsearch -all -inline -not -exact [lsort -unique [lmap terminal $above {lindex $terminal 0}]] vss]
 set channel [rows::channel_between $above {} {{vss 0}} 0]
@@ -329,11 +452,14 @@ set used 0.0
 foreach line $lines {
     set used [expr {$used + [lindex $line 1]}]
 }
-foreach {name box} [list "sense resistors and divider" [dict get $resistor_row box] capacitors [dict get $mim box]] {
-    set area [rows::area $box]
-    lappend lines [list $name $area]
+foreach row $blocks {l pattern} $resistor_rows {
+    set area [rows::area [dict get $row box]]
+    lappend lines [list "resistors of $l um" $area]
     set used [expr {$used + $area}]
 }
+set area [rows::area [dict get $mim box]]
+lappend lines [list capacitors $area]
+set used [expr {$used + $area}]
 set whole [rows::area [dict get $result box]]
 lappend lines [list "guard rings" [dict get $result ring_area]]
 lappend lines [list "channels and edges" [expr {$whole - $used - [dict get $result ring_area]}]]

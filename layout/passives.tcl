@@ -12,6 +12,7 @@ namespace eval passives {
     variable mim_contact 1660
     variable mim_column {1160 1640 140}
     variable mim_plate 195
+    variable over_offset 2000
 }
 
 # subcell of a kit generator; the generator leaves magic in internal units
@@ -44,6 +45,11 @@ proc passives::via3 {x y} {
     layout::square m3 $x $y 400
     layout::square via3 $x $y 320
     layout::square m4 $x $y 400
+}
+
+proc passives::via4 {x y} {
+    layout::square via4 $x $y 1180
+    layout::square m5 $x $y 1600
 }
 
 # interdigitated res_xhigh_po_0p35 segments of length l (um) in one row,
@@ -201,15 +207,17 @@ proc passives::resistors {x y l pattern} {
 # as a dummy. nets gives each label its top and bottom plate nets; a dummy's
 # top plate is joined to its bottom plate, which is on vss. top plates join on
 # metal4 in the channels between rows, the first top net's above its units
-# and the second's below, so at most two top nets fit. bottom plates drop to
-# metal1 tracks under their row. gives box in um and terminals: net -> point
-# on metal3 at the lower edge
-proc passives::capacitors {x y side labels nets} {
+# and the second's below, so at most two top nets fit there. up to two more,
+# those named in over, join on metal5 tracks across the middle of their rows.
+# bottom plates drop to metal1 tracks under their row. gives box in um and
+# terminals: net -> point on metal3 at the lower edge
+proc passives::capacitors {x y side labels nets {over {}}} {
     variable mim_shift
     variable mim_bottom
     variable mim_contact
     variable mim_column
     variable mim_plate
+    variable over_offset
     set half [expr {[layout::nm $side] / 2}]
     if {2 * $half != [layout::nm $side] || $half % 5 != 0} {
         error "passives: unit side $side um is off the 10 nm grid"
@@ -252,10 +260,15 @@ proc passives::capacitors {x y side labels nets} {
             dict set used $label 1
         }
     }
+    set over_nets {}
     dict for {label pair} $nets {
         if {[dict exists $used $label]} {
             lassign $pair top bottom
-            if {$top ni $top_nets} {
+            if {$top in $over} {
+                if {$top ni $over_nets} {
+                    lappend over_nets $top
+                }
+            } elseif {$top ni $top_nets} {
                 lappend top_nets $top
             }
             if {$bottom ni $bottom_nets} {
@@ -266,7 +279,16 @@ proc passives::capacitors {x y side labels nets} {
     if {[llength $top_nets] > 2} {
         error "passives: top plates on [join $top_nets {, }], at most two nets fit"
     }
-    foreach net $top_nets {
+    if {[llength $over_nets] < [llength $over]} {
+        error "passives: no unit has its top plate on [join $over {, }]"
+    }
+    if {[llength $over_nets] > 2} {
+        error "passives: top plates on [join $over_nets {, }] over the units, at most two nets fit there"
+    }
+    if {[llength $over_nets] > 0 && $half < $over_offset + 1400} {
+        error "passives: a unit of $side um is too small for metal5 tracks across it"
+    }
+    foreach net [concat $top_nets $over_nets] {
         if {$net in $bottom_nets} {
             error "passives: $net is on top and bottom plates"
         }
@@ -277,6 +299,9 @@ proc passives::capacitors {x y side labels nets} {
 
     # local frame about the lower left unit's cap middle
     set pitch_x [expr {2 * $half + $mim_bottom + $mim_contact + 1200}]
+    if {[llength $over_nets] > 0} {
+        incr pitch_x 360
+    }
     set pitch_y [expr {2 * $half + 2 * $mim_bottom + 1800}]
     set last_x [expr {($columns - 1) * $pitch_x}]
     set last_y [expr {($rows - 1) * $pitch_y}]
@@ -290,6 +315,13 @@ proc passives::capacitors {x y side labels nets} {
     set edge_y [expr {$terminal_y - 500}]
     set left [expr {[lindex $bottom_spines end] - 700}]
     set right [expr {$down_spine + 700}]
+    set over_spines [list [expr {[lindex $bottom_spines end] - 1600}] [expr {$down_spine + 1600}]]
+    if {[llength $over_nets] > 0} {
+        set left [expr {[lindex $over_spines 0] - 1200}]
+    }
+    if {[llength $over_nets] > 1} {
+        set right [expr {[lindex $over_spines 1] + 1200}]
+    }
     set ceiling [expr {$last_y + $half + $mim_bottom + 300}]
     set dx [expr {[layout::nm $x] - $left}]
     set dy [expr {[layout::nm $y] - $edge_y}]
@@ -319,6 +351,9 @@ proc passives::capacitors {x y side labels nets} {
         if {$label eq "-"} {
             layout::rect m4 [expr {$cx + $half - 2 * $mim_plate}] [expr {$cy - 1000}] \
                 [expr {$cx + $half + $column1}] [expr {$cy + 1000}]
+            continue
+        }
+        if {$top in $over_nets} {
             continue
         }
         if {[lsearch $top_nets $top] == 0} {
@@ -351,6 +386,46 @@ proc passives::capacitors {x y side labels nets} {
             [expr {[tcl::mathfunc::max {*}[dict get $spans $net]] + 250}]
         via3 $spine $via_y
         layout::rect m3 [expr {$spine - 200}] $edge [expr {$spine + 200}] [expr {$via_y + 200}]
+        dict set terminals $net [list [layout::um $spine] [layout::um $edge]]
+    }
+
+    # over nets: a via4 left of each unit, joined to its top plate on metal4,
+    # metal5 tracks to the spines, the first net's to the left and the
+    # second's to the right. magic refuses a via4 over the capm contact
+    set over_tracks [dict create]
+    dict for {key unit} $units {
+        lassign $key row column
+        lassign $unit label top
+        set number [lsearch $over_nets $top]
+        if {$label eq "-" || $number < 0} {
+            continue
+        }
+        set cx [expr {$dx + $column * $pitch_x}]
+        set track [expr {$dy + $row * $pitch_y + ($number == 0 ? $over_offset : -$over_offset)}]
+        set pad [expr {$cx - $half - 890}]
+        via4 $pad $track
+        layout::rect m4 $pad [expr {$track - 250}] [expr {$cx - $half + 400}] [expr {$track + 250}]
+        dict lappend over_tracks [list $number $track] $pad
+    }
+    set over_reach [dict create]
+    dict for {key xs} $over_tracks {
+        lassign $key number track
+        set spine [expr {$dx + [lindex $over_spines $number]}]
+        set xs [concat $xs $spine]
+        layout::rect m5 [expr {[tcl::mathfunc::min {*}$xs] - 800}] [expr {$track - 800}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 800}] [expr {$track + 800}]
+        dict set over_reach $number [expr {max([value_or $over_reach $number $track], $track)}]
+    }
+    foreach net $over_nets number {0 1} {
+        if {$net eq ""} {
+            continue
+        }
+        set spine [expr {$dx + [lindex $over_spines $number]}]
+        set foot [expr {$edge + 800}]
+        layout::rect m5 [expr {$spine - 800}] $edge [expr {$spine + 800}] [expr {[dict get $over_reach $number] + 800}]
+        via4 $spine $foot
+        via3 $spine $foot
+        layout::rect m3 [expr {$spine - 200}] $edge [expr {$spine + 200}] [expr {$foot + 200}]
         dict set terminals $net [list [layout::um $spine] [layout::um $edge]]
     }
 

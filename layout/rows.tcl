@@ -1305,6 +1305,25 @@ proc rows::channel_between {above below sides bottom {top {}}} {
         lassign $side net x
         layout::via m1 m2 $x [layout::um [dict get $track_y $net]]
     }
+
+    # stubs of one net closer than the metal3 spacing, via pads included, are
+    # joined at their track
+    set stubs [dict create]
+    foreach terminal [concat $above $below] {
+        lassign $terminal net x width
+        dict lappend stubs $net [list [layout::nm $x] [expr {max([layout::nm $width], 370) / 2}]]
+    }
+    dict for {net list} $stubs {
+        set y [dict get $track_y $net]
+        set list [lsort -integer -index 0 $list]
+        for {set index 1} {$index < [llength $list]} {incr index} {
+            lassign [lindex $list [expr {$index - 1}]] xa ha
+            lassign [lindex $list $index] xb hb
+            if {$xb - $hb - $xa - $ha < 300} {
+                layout::rect m3 [expr {$xa - $ha}] [expr {$y - 185}] [expr {$xb + $hb}] [expr {$y + 185}]
+            }
+        }
+    }
     layout::um $height
 }
 

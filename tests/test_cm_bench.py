@@ -216,10 +216,35 @@ def test_ringing_refuses_a_short_transient():
         cm.ringing(time, common)
 
 
+@pytest.mark.parametrize("stop, accepted", [(5.49e-6, False), (5.5e-6, True)])
+def test_short_form_window_of_5_us(stop, accepted):
+    time, common = second_order(0.7, stop=stop)
+    if accepted:
+        assert cm.ringing(time, common, length=cm.SHORT_SETTLE_TIME)[0] > 0
+    else:
+        with pytest.raises(BenchError, match="before 5.5 us"):
+            cm.ringing(time, common, length=cm.SHORT_SETTLE_TIME)
+
+
 # the whole cm post script
+
+RANGE_COLUMNS = ("load", "v-sweep", "v(outp)", "v(outn)")
+
+
+def range_file(folder, errors_mv=None):
+    """the six points under load at a common mode of 0.9 V plus errors_mv[(load, vd)] in mV"""
+    errors_mv = errors_mv or {}
+    rows = []
+    for load in (-5e-6, 5e-6):
+        for vd in (-1.0, 0.0, 1.0):
+            common = 0.9 + errors_mv.get((load, vd), 0.0) / 1e3
+            rows.append((load, vd, common + vd / 2, common - vd / 2))
+    write_table(folder / "cm_range.txt", RANGE_COLUMNS, rows)
+
 
 def cm_folder(folder, offsets=None, leak=2e-9, zeta=0.7, mode="corner"):
     cm_files(folder, offsets, leak)
+    range_file(folder, {(-5e-6, 0.0): -3.0, (5e-6, 1.0): 4.0})
     (folder / "cm_mode.txt").write_text(mode + "\n")
     (folder / "run.log").write_text(NEWTON_LOG)
     time, common = second_order(zeta)
@@ -246,7 +271,7 @@ def test_cm_post_leak_is_the_signed_idle_current_at_code_7(tmp_path, leak):
     assert figures_of(run)["leak_na"] == pytest.approx(leak * 1e9, rel=1e-6)
 
 
-@pytest.mark.parametrize("name", ["cm_both_7.txt", "cm_idle_7.txt", "cm_ringing.txt"])
+@pytest.mark.parametrize("name", ["cm_both_7.txt", "cm_idle_7.txt", "cm_ringing.txt", "cm_range.txt"])
 def test_cm_post_fails_on_a_missing_file(tmp_path, name):
     cm_folder(tmp_path)
     (tmp_path / name).unlink()
@@ -259,6 +284,8 @@ def test_cm_post_fails_on_a_missing_file(tmp_path, name):
     ("cm_idle_7.txt", "v-sweep v(outp) v(outn) i(vd)\n-1 0.4 1.4 1e-9\n0 0.9 0.9 nan\n1 1.4 0.4 1e-9\n"),
     ("cm_ringing.txt", "time cm\n0 0.9\n5e-7 0.9\n6e-7 inf\n"),
     ("cm_ringing.txt", "time v(outp)\n0 0.9\n"),
+    ("cm_range.txt", "load v-sweep v(outp) v(outn)\n-5e-6 -1 0.4 1.4\n-5e-6 0 0.9 0.9x\n"),
+    ("cm_range.txt", "load v(outp) v(outn)\n-5e-6 0.9 0.9\n5e-6 0.9 0.9\n"),
 ])
 def test_cm_post_fails_on_a_garbled_file(tmp_path, name, text):
     cm_folder(tmp_path)
@@ -344,30 +371,116 @@ def test_supply_post_fails_on_missing_or_garbled_input(tmp_path, damage):
     assert_fails(run_post("supply.py", tmp_path), "supply.py", "supply_dn.txt")
 
 
-# forms of the cm bench
+# common-mode load
 
-def test_cm_post_sample_needs_no_ringing(tmp_path):
-    cm_folder(tmp_path, mode="sample")
-    (tmp_path / "cm_ringing.txt").unlink()
+def test_cm_post_prints_the_range_figures(tmp_path):
+    cm_folder(tmp_path)
     run = run_post("cm.py", tmp_path)
     assert run.returncode == 0, run.stderr
     result = figures_of(run)
-    assert "ringing_pct" not in result and "leak_na" in result
+    assert result["range_error_mv"] == pytest.approx(4, rel=1e-6)
+    assert (result["range_load_ua"], result["range_vd"]) == (5, 1)
+    for line in run.stdout.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            assert name.isidentifier() and math.isfinite(float(value))
+
+
+@pytest.mark.parametrize("error", [19.99, 20.01, -19.99, -20.01])
+def test_cm_post_range_either_side_of_20_mv(tmp_path, error):
+    cm_folder(tmp_path)
+    range_file(tmp_path, {(-5e-6, -1.0): error, (5e-6, 0.0): error / 2})
+    run = run_post("cm.py", tmp_path)
+    assert run.returncode == 0, run.stderr
+    result = figures_of(run)
+    assert result["range_error_mv"] == pytest.approx(abs(error), abs=1e-6)
+    assert (result["range_error_mv"] > 20) == (abs(error) > 20)
+    assert (result["range_load_ua"], result["range_vd"]) == (-5, -1)
+
+
+@pytest.mark.parametrize("first, second", [(12.0, -15.0), (-15.0, 12.0)])
+def test_cm_post_range_picks_the_larger_in_both_orders(tmp_path, first, second):
+    cm_folder(tmp_path)
+    range_file(tmp_path, {(-5e-6, 1.0): first, (5e-6, -1.0): second})
+    run = run_post("cm.py", tmp_path)
+    assert run.returncode == 0, run.stderr
+    result = figures_of(run)
+    assert result["range_error_mv"] == pytest.approx(15, abs=1e-6)
+    expected = (-5, 1) if abs(first) > abs(second) else (5, -1)
+    assert (result["range_load_ua"], result["range_vd"]) == expected
+
+
+@pytest.mark.parametrize("rows, text", [
+    ([(-5e-6, -1.0, 0.4, 1.4), (-5e-6, 0.0, 0.9, 0.9), (-5e-6, 1.0, 1.4, 0.4),
+      (5e-6, -1.0, 0.4, 1.4), (5e-6, 0.0, 0.9, 0.9)],
+     "no point at a load of 5 uA and Vd = 1 V"),
+    ([(-5e-6, -1.0, 0.4, 1.4), (-5e-6, 0.0, 0.9, 0.9), (-5e-6, 1.0, 1.4, 0.4),
+      (5e-6, -1.0, 0.4, 1.4), (5e-6, 0.0, 0.9, 0.9), (5e-6, 1.0, 1.4, 0.4), (2.5e-6, 0.0, 0.9, 0.9)],
+     "unexpected point at a load of 2.5 uA and Vd = 0 V"),
+    ([(-5e-6, -1.0, 0.4, 1.4), (-5e-6, 0.0, 0.9, 0.9), (-5e-6, 0.5, 1.15, 0.65), (-5e-6, 1.0, 1.4, 0.4),
+      (5e-6, -1.0, 0.4, 1.4), (5e-6, 0.0, 0.9, 0.9), (5e-6, 1.0, 1.4, 0.4)],
+     "unexpected point at a load of -5 uA and Vd = 0.5 V"),
+    ([(-5e-6, -1.0, 0.4, 1.4), (-5e-6, 0.0, 0.9, 0.9), (-5e-6, 1.0, 1.4, 0.4),
+      (5e-6, -1.0, 0.4, 1.4), (5e-6, 0.0, 0.9, 0.9), (5e-6, 1.0, 1.4, 0.4), (5e-6, 1.0, 1.4, 0.4)],
+     "two points at a load of 5 uA and Vd = 1 V"),
+    ([(-5e-6, -1.0, 1.4, 0.4), (-5e-6, 0.0, 0.9, 0.9), (-5e-6, 1.0, 1.4, 0.4),
+      (5e-6, -1.0, 0.4, 1.4), (5e-6, 0.0, 0.9, 0.9), (5e-6, 1.0, 1.4, 0.4)],
+     "v(outp) - v(outn) is 1.0000 V at Vd = -1 V"),
+])
+def test_cm_post_refuses_a_bad_range_point(tmp_path, rows, text):
+    cm_folder(tmp_path)
+    write_table(tmp_path / "cm_range.txt", RANGE_COLUMNS, rows)
+    assert_fails(run_post("cm.py", tmp_path), "cm.py", text)
+
+
+@pytest.mark.parametrize("mode", ["corner", "long"])
+def test_cm_post_needs_the_range_outside_samples(tmp_path, mode):
+    cm_folder(tmp_path, mode=mode)
+    if mode == "long":
+        long_points(tmp_path)
+    (tmp_path / "cm_range.txt").unlink()
+    assert_fails(run_post("cm.py", tmp_path), "cm.py", "cm_range.txt: No such file")
+
+
+# forms of the cm bench
+
+def long_points(folder, worst=None):
+    """the long form's 40 points, one of them worst[1] V off at worst[0] = (state, code, vd)"""
+    for code in (2, 7):
+        for state in STATES:
+            rows = []
+            for vd in (-1.0, -0.5, 0.0, 0.5, 1.0):
+                common = 0.9 + (worst[1] if worst and worst[0] == (state, code, vd) else 0.0)
+                rows.append((vd, common + vd / 2, common - vd / 2, 1e-9))
+            write_table(folder / f"cm_{state}_{code}.txt", DC_COLUMNS, rows)
+
+
+def test_cm_post_sample_prints_the_ringing_and_no_range(tmp_path):
+    cm_folder(tmp_path, mode="sample", zeta=0.5)
+    (tmp_path / "cm_range.txt").unlink()
+    run = run_post("cm.py", tmp_path)
+    assert run.returncode == 0, run.stderr
+    result = figures_of(run)
+    assert result["ringing_pct"] == pytest.approx(100 * math.exp(-math.pi * 0.5 / math.sqrt(0.75)), rel=1e-3)
+    assert "excursion_mv" in result and "undershoot_mv" in result and "leak_na" in result
+    assert not [name for name in result if name.startswith("range_")]
+
+
+def test_cm_post_sample_fails_without_the_ringing(tmp_path):
+    cm_folder(tmp_path, mode="sample")
+    (tmp_path / "cm_ringing.txt").unlink()
+    assert_fails(run_post("cm.py", tmp_path), "cm.py", "cm_ringing.txt")
 
 
 def test_cm_post_long_reads_the_quarter_points(tmp_path):
     cm_folder(tmp_path, mode="long")
-    for code in (2, 7):
-        for state in STATES:
-            rows = [(vd, 0.9 + vd / 2, 0.9 - vd / 2, 1e-9) for vd in (-1.0, -0.5, 0.0, 0.5, 1.0)]
-            if (state, code) == ("both", 7):
-                rows[3] = (0.5, 0.9 + 0.25 + 9e-3, 0.9 - 0.25 + 9e-3, 1e-9)
-            write_table(tmp_path / f"cm_{state}_{code}.txt", DC_COLUMNS, rows)
+    long_points(tmp_path, (("both", 7, 0.5), 9e-3))
     run = run_post("cm.py", tmp_path)
     assert run.returncode == 0, run.stderr
     result = figures_of(run)
     assert result["error_mv"] == pytest.approx(9, rel=1e-6)
     assert result["error_vd"] == 0.5
+    assert result["range_error_mv"] == pytest.approx(4, rel=1e-6)
     # the short form's files lack the quarter points
     cm_folder(tmp_path, mode="long")
     assert_fails(run_post("cm.py", tmp_path), "cm.py", "no point at Vd = -0.5, 0.5 V")

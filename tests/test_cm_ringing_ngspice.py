@@ -14,9 +14,9 @@ import cm_loop  # noqa: E402
 import spice  # noqa: E402
 from benchdata import read_columns  # noqa: E402
 
-# the transient's 20 fC kicks drive the driver's offset mirrors past their quiescent current,
-# which the small-signal .ac cannot see, so the two agree only within a factor of 1.45; a
-# factor of 2 either way must still fail
+# the 20 fC kicks move the loop away from its quiescent point, which the small-signal .ac
+# cannot see, so the two agree only within a factor of 1.45; a factor of 2 either way must
+# still fail
 FACTOR = 1.45
 
 

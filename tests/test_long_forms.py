@@ -47,37 +47,74 @@ def test_clamp_fails_on_missing_or_garbled_input(tmp_path, damage):
     assert run.stderr.startswith("clamp.py:") and "clamp_7.txt" in run.stderr
 
 
-def range_folder(folder, errors_mv=None):
+LOADS = (-5e-6, 0.0, 5e-6)
+RANGE_COLUMNS = ("load", "v-sweep", "v(outp)", "v(outn)")
+
+
+def range_rows(errors_mv=None, loads=LOADS, differential=(-1.0, 0.0, 1.0)):
+    """(load, Vd, v(outp), v(outn)) at a common mode of 0.9 V plus errors_mv[(load, vd)] in mV"""
     errors_mv = errors_mv or {}
     rows = []
-    for load in (-5e-6, -2.5e-6, -1e-6, 0.0, 1e-6, 2.5e-6, 5e-6):
-        common = 0.9 + errors_mv.get(load, 0.0) / 1e3
-        rows.append((load, common, common))
-    write_table(folder / "cm_range.txt", ("load", "v(outp)", "v(outn)"), rows)
+    for load in loads:
+        for vd in differential:
+            common = 0.9 + errors_mv.get((load, vd), 0.0) / 1e3
+            rows.append((load, vd, common + vd / 2, common - vd / 2))
+    return rows
+
+
+def range_folder(folder, errors_mv=None):
+    write_table(folder / "cm_range.txt", RANGE_COLUMNS, range_rows(errors_mv))
     (folder / "run.log").write_text(NEWTON_LOG)
 
 
 @pytest.mark.parametrize("drawn, pushed", [(-19.5, 20.5), (20.5, -19.5)])
 def test_cm_range_worst_in_both_orders(tmp_path, drawn, pushed):
-    range_folder(tmp_path, {-5e-6: drawn, 5e-6: pushed})
+    range_folder(tmp_path, {(-5e-6, 0.0): drawn, (5e-6, 0.0): pushed})
     run = run_post("cm_range.py", tmp_path)
     assert run.returncode == 0, run.stderr
     result = figures_of(run)
     assert result["worst_mv"] == pytest.approx(20.5)
+    assert result["worst_load_ua"] == (-5 if abs(drawn) > abs(pushed) else 5)
     assert result["error_drawn_5ua_mv"] == pytest.approx(drawn)
-    assert result["error_pushed_2p5ua_mv"] == pytest.approx(0)
+    assert result["error_mv"] == pytest.approx(0)
 
 
-@pytest.mark.parametrize("damage", ["missing", "garbled", "short"])
+@pytest.mark.parametrize("first, second", [(12.0, -15.0), (-15.0, 12.0)])
+def test_cm_range_worst_over_vd_in_both_orders(tmp_path, first, second):
+    range_folder(tmp_path, {(-5e-6, -1.0): first, (5e-6, 1.0): second, (0.0, 0.0): 3.0})
+    run = run_post("cm_range.py", tmp_path)
+    assert run.returncode == 0, run.stderr
+    result = figures_of(run)
+    assert result["worst_mv"] == pytest.approx(15)
+    expected = (-5, -1) if abs(first) > abs(second) else (5, 1)
+    assert (result["worst_load_ua"], result["worst_vd"]) == pytest.approx(expected)
+    assert result["error_drawn_5ua_vd_minus1_mv"] == pytest.approx(first)
+    assert result["error_pushed_5ua_vd_plus1_mv"] == pytest.approx(second)
+    assert result["error_mv"] == pytest.approx(3)
+    assert len([name for name in result if name.startswith("error")]) == 9
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "short", "no_vd", "extra_vd", "twice", "swapped"])
 def test_cm_range_fails_on_missing_or_garbled_input(tmp_path, damage):
     range_folder(tmp_path)
     path = tmp_path / "cm_range.txt"
+    rows = range_rows()
     if damage == "missing":
         path.unlink()
     elif damage == "garbled":
-        path.write_text("load v(outp) v(outn)\n-5e-06 0.9 nan\n")
+        path.write_text("load v-sweep v(outp) v(outn)\n-5e-06 0 0.9 nan\n")
+    elif damage == "short":
+        write_table(path, RANGE_COLUMNS, range_rows(differential=(0.0,)))
+    elif damage == "no_vd":
+        # the form before the Vd column
+        write_table(path, ("load", "v(outp)", "v(outn)"), [(load, 0.9, 0.9) for load in LOADS])
+    elif damage == "extra_vd":
+        write_table(path, RANGE_COLUMNS, rows + [(0.0, 0.5, 1.15, 0.65)])
+    elif damage == "twice":
+        write_table(path, RANGE_COLUMNS, rows + [rows[4]])
     else:
-        write_table(path, ("load", "v(outp)", "v(outn)"), [(0.0, 0.9, 0.9)])
+        write_table(path, RANGE_COLUMNS, [(load, vd, outn, outp) for load, vd, outp, outn in rows])
     run = run_post("cm_range.py", tmp_path)
     assert run.returncode != 0
     assert run.stderr.startswith("cm_range.py:") and "cm_range.txt" in run.stderr
+    assert len(run.stderr.strip().splitlines()) == 1

@@ -1,4 +1,5 @@
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -18,6 +19,11 @@ max = 3
 name = "trim_monotonic"
 figure = "trim.monotonic"
 min = 1
+
+[[spec]]
+name = "cm_range"
+figure = "cm.range_error_mv"
+max = 20
 """
 
 CORNERS = ("tt", "ss_hot", "ff_cold", "sf_hot", "fs_cold")
@@ -101,3 +107,25 @@ def test_a_missing_file_or_header_fails(tmp_path, capsys):
 
 def test_a_corner_twice_fails(tmp_path):
     assert run(tmp_path, mismatch([1] * 5) + [("updown_mismatch", "tt", 1)], mismatch([1] * 5)) == 1
+
+
+@pytest.mark.parametrize("short, long, result", [(15, 16.99, 0), (15, 17.01, 1), (17.01, 15, 1), (16.99, 15, 0)])
+def test_cm_range_of_the_cm_bench_against_the_long_cm_range_bench(tmp_path, short, long, result):
+    # the short cm bench's values.csv holds every cm row, the long cm_range bench's only cm_range
+    short_rows = [("cm_range", corner, short if corner == "tt" else 15) for corner in CORNERS]
+    short_rows += [("cm_error", corner, 3) for corner in CORNERS]
+    long_rows = [("cm_range", corner, long if corner == "tt" else 15) for corner in CORNERS]
+    assert run(tmp_path, short_rows, long_rows) == result
+
+
+def test_cm_range_rows_of_both_configurations():
+    # the row of each form reads its own bench, under one name and one limit
+    rows = {}
+    for name in ("chargepump.toml", "characterise.toml"):
+        specs = tomllib.loads((ROOT / "signoff" / name).read_text()).get("spec", [])
+        rows[name] = [spec for spec in specs if spec["name"] == "cm_range"]
+    assert [spec["figure"] for spec in rows["chargepump.toml"]] == ["cm.range_error_mv"]
+    assert [spec["figure"] for spec in rows["characterise.toml"]] == ["cm_range.worst_mv"]
+    assert rows["chargepump.toml"][0]["max"] == rows["characterise.toml"][0]["max"]
+    configs = [ROOT / "signoff" / "chargepump.limits.toml", ROOT / "signoff" / "chargepump.toml"]
+    assert short_long.limits(configs)["cm_range"] == (None, 20)
