@@ -228,7 +228,11 @@ foreach l $order {
             lappend middle {*}[join [rows::pattern $labels 1 $total]]
         }
     }
-    lappend resistor_rows $l [concat $left $middle $right]
+    set kinds [lsort -unique [lmap name [dict get $lengths $l] {dict get $resistors $name device}]]
+    if {[llength $kinds] != 1} {
+        error "cp_cmfb: segments of $l um are [join $kinds { and }], not one device"
+    }
+    lappend resistor_rows $l [concat $left $middle $right] [lindex $kinds 0]
 }
 
 # mim matrix: every p capacitor point-symmetric to its n partner about the
@@ -353,8 +357,8 @@ set over [lrange [dict keys [lsort -stride 2 -index 1 -integer -decreasing $load
 load cp_cmfb_passives
 set x 0.0
 set blocks {}
-foreach {l pattern} $resistor_rows {
-    set row [passives::resistors $x 0 $l $pattern]
+foreach {l pattern device} $resistor_rows {
+    set row [passives::resistors $x 0 $l $pattern $device]
     lappend blocks $row
     set x [expr {[lindex [dict get $row box] 2] + 3.0}]
 }
@@ -452,9 +456,9 @@ set used 0.0
 foreach line $lines {
     set used [expr {$used + [lindex $line 1]}]
 }
-foreach row $blocks {l pattern} $resistor_rows {
+foreach row $blocks {l pattern device} $resistor_rows {
     set area [rows::area [dict get $row box]]
-    lappend lines [list "resistors of $l um" $area]
+    lappend lines [list "$device of $l um" $area]
     set used [expr {$used + $area}]
 }
 set area [rows::area [dict get $mim box]]

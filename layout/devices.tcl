@@ -79,7 +79,7 @@ proc devices::read {file cell} {
             dict set devices $first [dict create type $type d $d g $g s $s b $b \
                 w [expr {double([dict get $parameters w])}] \
                 l [expr {double([dict get $parameters l])}] m $m]
-        } elseif {$model eq "sky130_fd_pr__res_xhigh_po_0p35"} {
+        } elseif {$model in {sky130_fd_pr__res_xhigh_po_0p35 sky130_fd_pr__res_high_po_0p35}} {
             if {[llength $nets] != 3} {
                 error "devices: $first in $file has [llength $nets] nets, not 3"
             }
@@ -90,7 +90,7 @@ proc devices::read {file cell} {
                 error "devices: resistor segment $first in $file needs l and no m"
             }
             dict set segments $base [scan $number %d] [dict create name $first nets $nets \
-                l [expr {double([dict get $parameters l])}] \
+                device [string range $model 14 end] l [expr {double([dict get $parameters l])}] \
                 w [expr {[dict exists $parameters w] ? double([dict get $parameters w]) : ""}]]
         } elseif {$model eq "sky130_fd_pr__cap_mim_m3_1"} {
             if {[llength $nets] != 2} {
@@ -143,17 +143,20 @@ proc devices::chains {segments file} {
                 set first $a
                 set l [dict get $segment l]
                 set w [dict get $segment w]
+                set device [dict get $segment device]
                 set common $body
             } elseif {$a ne $previous} {
                 error "devices: [dict get $segment name] in $file starts on $a, not on $previous where ${base}_[expr {$number - 1}] ends"
             }
-            if {[dict get $segment l] != $l || [dict get $segment w] ne $w || $body ne $common} {
-                error "devices: [dict get $segment name] in $file differs from ${base}_1 in l, w or body"
+            if {[dict get $segment l] != $l || [dict get $segment w] ne $w || $body ne $common \
+                    || [dict get $segment device] ne $device} {
+                error "devices: [dict get $segment name] in $file differs from ${base}_1 in device, l, w or body"
             }
             lappend names [dict get $segment name]
             set previous $b
         }
-        dict set resistors $base [dict create segments $names ends [list $first $previous] body $common l $l w $w]
+        dict set resistors $base [dict create segments $names ends [list $first $previous] body $common \
+            device $device l $l w $w]
     }
     return $resistors
 }
@@ -184,7 +187,7 @@ proc devices::sized {devices resistors capacitors file cell} {
         if {![string is double -strict $w] || ![string is double -strict $l] || ![string is integer -strict $m] || $m < 1} {
             error "devices: $file:$number has a size that is not a number"
         }
-        if {$type ni {nfet_01v8 pfet_01v8 res_xhigh_po_0p35 cap_mim_m3_1}} {
+        if {$type ni {nfet_01v8 pfet_01v8 res_xhigh_po_0p35 res_high_po_0p35 cap_mim_m3_1}} {
             error "devices: $file:$number names the device $type"
         }
         if {$owner eq $cell} {
@@ -206,7 +209,7 @@ proc devices::sized {devices resistors capacitors file cell} {
         lassign [size_of $sizes $name $cell $file] type w l count
         set resistor [dict get $resistors $name]
         set drawn [dict get $resistor w]
-        if {$type ne "res_xhigh_po_0p35" || $count != [llength [dict get $resistor segments]] \
+        if {$type ne [dict get $resistor device] || $count != [llength [dict get $resistor segments]] \
                 || $l != [dict get $resistor l] || ($drawn ne "" && $w != $drawn)} {
             error "devices: $name of $cell is [llength [dict get $resistor segments]] segments of l [dict get $resistor l] in the netlist and $type $w $l $count in $file"
         }

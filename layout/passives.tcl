@@ -52,14 +52,16 @@ proc passives::via4 {x y} {
     layout::square m5 $x $y 1600
 }
 
-# interdigitated res_xhigh_po_0p35 segments of length l (um) in one row,
+# interdigitated segments of length l (um) in one row, res_xhigh_po_0p35 unless
+# device names res_high_po_0p35, whose generator draws the same shapes under
+# another marker layer,
 # labels from left to right, with a shorted dummy segment at each end and a
 # p+ ring round the row. the segments of a label are its chain in order, the
 # first link at the top, so a chain starts at the bottom of its first
 # segment. links on li, metal1 and metal2 share one band at each end.
 # gives box and ring in um, terminals: label -> first and last point, each
 # on metal3 at the ring's outer edge, and vss: the ring's point there
-proc passives::resistors {x y l pattern} {
+proc passives::resistors {x y l pattern {device res_xhigh_po_0p35}} {
     variable res_pitch
     variable res_half_width
     variable res_contact
@@ -111,7 +113,10 @@ proc passives::resistors {x y l pattern} {
     set dx [expr {[layout::nm $x] - ($inner_x0 - 410)}]
     set dy [expr {[layout::nm $y] - ($inner_y0 - 410)}]
 
-    set cell [generate res_xhigh_po_0p35 l $l nx $count guard 0]
+    if {$device ni {res_xhigh_po_0p35 res_high_po_0p35}} {
+        error "passives: no resistor row of $device"
+    }
+    set cell [generate $device l $l nx $count guard 0]
     set middle [expr {($count - 1) * $res_pitch / 2}]
     set box [place $cell [expr {$dx + $middle}] $dy]
     check_box "a resistor row" $box [list [expr {$dx - $res_half_width}] [expr {$dy - $end}] \

@@ -6,8 +6,10 @@ namespace eval piloop::cmfb {
     variable divider_segments 4
     variable filter_segments 8
 
-    # short segments of about 100 kOhm: one for each preamplifier load, two for the dc path
-    # of the fast stage's output
+    # res_high_po_0p35 segments of about 100 kOhm: one for each preamplifier load, two for the
+    # dc path of the fast stage's output. These nodes hang from drains, and res_xhigh_po's
+    # voltage term there ran Newton to overflow from a cold start (doc/ci.rst, section
+    # Convergence); res_high_po has no voltage term
     variable load_resistance 100e3
     variable vb_segments 2
 
@@ -89,9 +91,9 @@ proc piloop::cmfb::sizes {spec} {
             xrv_b $divider_segments xrf_p $filter_segments xrf_n $filter_segments] {
         dict set sizes $name [list res_xhigh_po_0p35 $w $l $count]
     }
-    set short [piloop::devices::snap [piloop::devices::xhigh_length $load_resistance $w]]
+    set short [piloop::devices::snap [piloop::devices::high_length $load_resistance $w]]
     foreach {name count} [list xrl_a 1 xrl_b 1 xrvb $vb_segments] {
-        dict set sizes $name [list res_xhigh_po_0p35 $w $short $count]
+        dict set sizes $name [list res_high_po_0p35 $w $short $count]
     }
 
     set side [piloop::devices::snap [piloop::devices::mim_square_side $unit_capacitance]]
@@ -110,14 +112,14 @@ proc piloop::cmfb::chain {table name from to} {
         error "template cp_cmfb names $name, which has no size"
     }
     lassign [dict get $table $name] device w l count
-    if {$device ne "res_xhigh_po_0p35"} {
+    if {$device ni {res_xhigh_po_0p35 res_high_po_0p35}} {
         error "template cp_cmfb chains $name, which is a $device"
     }
     set lines {}
     for {set k 1} {$k <= $count} {incr k} {
         set a [expr {$k == 1 ? $from : "[string range $name 1 end]_[expr {$k - 1}]"}]
         set b [expr {$k == $count ? $to : "[string range $name 1 end]_$k"}]
-        lappend lines "${name}_$k $a $b vss sky130_fd_pr__res_xhigh_po_0p35 l=[piloop::pump::number $l]"
+        lappend lines "${name}_$k $a $b vss sky130_fd_pr__${device} l=[piloop::pump::number $l]"
     }
     join $lines \n
 }

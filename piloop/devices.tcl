@@ -2,6 +2,8 @@ namespace eval piloop::devices {
     # nominal values of the kit's process parameters (continuous/parameters_*_nom.spice, tt)
     variable nominal {
         xhigh_rs 2000.0
+        high_rs 325.0
+        high_head 345.8312
         poly_head 1.0
         polycd 0.0
         mim_ca 2e-15
@@ -29,6 +31,23 @@ proc piloop::devices::xhigh_resistance {l w {kit {}}} {
 proc piloop::devices::xhigh_length {target w {kit {}}} {
     set r1 [xhigh_resistance 1.0 $w $kit]
     set r2 [xhigh_resistance 2.0 $w $kit]
+    expr {1.0 + ($target - $r1) / ($r2 - $r1)}
+}
+
+# sky130_fd_pr__res_high_po: one head and a body with no voltage term, at the model's tnom of
+# 30 C, lengths in um
+proc piloop::devices::high_resistance {l w {kit {}}} {
+    variable nominal
+    set kit [dict merge $nominal $kit]
+    set weff [expr {$w - 0.001 + 2e6 * [dict get $kit polycd] - 0.0672 * max(0.69 - $w, 0.0)}]
+    set head [expr {[dict get $kit high_head] * [dict get $kit poly_head] / ($weff + 0.1558)}]
+    set body [expr {[dict get $kit high_rs] * ($l + 0.247) / $weff}]
+    expr {$head + $body}
+}
+
+proc piloop::devices::high_length {target w {kit {}}} {
+    set r1 [high_resistance 1.0 $w $kit]
+    set r2 [high_resistance 2.0 $w $kit]
     expr {1.0 + ($target - $r1) / ($r2 - $r1)}
 }
 
