@@ -24,6 +24,14 @@ test cmfb-resistor-3 {both sense resistors and both divider halves alike} {
     list [expr {[dict get $sizes xrs_p] eq [dict get $sizes xrs_n]}] \
         [expr {[dict get $sizes xrv_t] eq [dict get $sizes xrv_b]}] [lindex [dict get $sizes xrv_t] 3]
 } {1 1 4}
+test cmfb-resistor-4 {preamplifier loads and the dc path of vb as res_high_po segments of 100 kOhm} {
+    set found {}
+    foreach name {xrl_a xrl_b xrvb} {
+        lassign [dict get $sizes $name] device w l count
+        lappend found $device $count [expr {abs([piloop::devices::high_resistance $l $w] - 100e3) / 100e3 < 2e-4}]
+    }
+    set found
+} {res_high_po_0p35 1 1 res_high_po_0p35 1 1 res_high_po_0p35 2 1}
 
 # capacitors as whole units
 test cmfb-units-1 {half of c_cm to vss, half to the fast amplifier, 0.2 pF units} {
@@ -49,6 +57,10 @@ test cmfb-chain-1 {segments in series from one net to the other} {
 } "xrv_t_1 vdd rv_t_1 vss sky130_fd_pr__res_xhigh_po_0p35 l=101.7
 xrv_t_2 rv_t_1 rv_t_2 vss sky130_fd_pr__res_xhigh_po_0p35 l=101.7
 xrv_t_3 rv_t_2 vcm vss sky130_fd_pr__res_xhigh_po_0p35 l=101.7"
+test cmfb-chain-4 {a res_high_po chain names its own model} {
+    piloop::cmfb::chain {xrvb {res_high_po_0p35 0.35 99.39 2}} xrvb vb fa_m
+} "xrvb_1 vb rvb_1 vss sky130_fd_pr__res_high_po_0p35 l=99.39
+xrvb_2 rvb_1 fa_m vss sky130_fd_pr__res_high_po_0p35 l=99.39"
 test cmfb-chain-2 {a chain of a capacitor fails} {
     catch {piloop::cmfb::chain {xcs_p {cap_mim_m3_1 9.85 9.85 1}} xcs_p outp sense}
 } 1
@@ -61,7 +73,7 @@ test cmfb-render-1 {every device of the template has a size and every size a dev
     foreach line [split $text \n] {
         if {[regexp {^(x\S+)} $line -> name]} {
             regsub {_[0-9]+$} $name {} base
-            if {[dict exists $sizes $base] && [lindex [dict get $sizes $base] 0] eq "res_xhigh_po_0p35"} {
+            if {[dict exists $sizes $base] && [lindex [dict get $sizes $base] 0] in {res_xhigh_po_0p35 res_high_po_0p35}} {
                 set name $base
             }
             dict set names $name 1

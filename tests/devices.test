@@ -17,6 +17,16 @@ test devices-3 {length for a resistance inverts the resistance} {
     relative [piloop::devices::xhigh_resistance [piloop::devices::xhigh_length 12345.0 0.35] 0.35] 12345.0 1e-12
 } 1
 
+# sky130_fd_pr__res_high_po at nominal: weff = 0.35 - 0.001 - 0.0672 * 0.34 = 0.326152 um,
+# one head 345.8312 / (0.326152 + 0.1558) = 717.566 Ohm, body 325 * (99.39 + 0.247) / 0.326152
+# = 99285.6 Ohm
+test devices-4 {res_high_po_0p35 segment of 99.39 um} {
+    relative [piloop::devices::high_resistance 99.39 0.35] [expr {717.566 + 99285.6}] 1e-5
+} 1
+test devices-5 {res_high_po length for a resistance inverts the resistance} {
+    relative [piloop::devices::high_resistance [piloop::devices::high_length 100e3 0.35] 0.35] 100e3 1e-12
+} 1
+
 # rounding in both directions
 test snap-1 {length rounds up to the grid} {format %.3f [piloop::devices::snap 1.7326]} 1.735
 test snap-2 {length rounds down to the grid} {format %.3f [piloop::devices::snap 1.7312]} 1.730

@@ -47,8 +47,8 @@ test cmfb-sizes-8 {a missing segment number fails} {
     string match "*xrv_b * has 4 segments but no xrv_b_2*" $message
 } 1
 test cmfb-sizes-9 {a sizes line of an unknown device fails} {
-    catch {devices::read [cmfb_case {set text} {append sizes "cp_cmfb xr9 res_high_po_0p35 0.35 5 2\n"}] cp_cmfb} message
-    string match "*sizes.txt:* names the device res_high_po_0p35" $message
+    catch {devices::read [cmfb_case {set text} {append sizes "cp_cmfb xr9 res_generic_po 0.35 5 2\n"}] cp_cmfb} message
+    string match "*sizes.txt:* names the device res_generic_po" $message
 } 1
 test cmfb-sizes-10 {a garbled segment count fails with its line} {
     catch {devices::read [cmfb_case {set text} {regsub -line {^cp_cmfb xrs_p (.*) 40$} $sizes {cp_cmfb xrs_p \1 forty}}] cp_cmfb} message
