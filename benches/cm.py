@@ -5,7 +5,10 @@ import cm_range
 from benchdata import BenchError, newton, read_columns
 
 STATES = {"idle": (0, 0), "up": (1, 0), "dn": (0, 1), "both": (1, 1)}
-CODES = (2, 7)
+# the short form runs code 7, which bounds the error (doc/ci.rst, section Short and long forms);
+# the long form adds code 2
+CODES = (7,)
+CODES_LONG = (2, 7)
 DIFFERENTIAL = (-1.0, 0.0, 1.0)
 # the long form adds the quarter points of the control range
 DIFFERENTIAL_LONG = (-1.0, -0.5, 0.0, 0.5, 1.0)
@@ -97,7 +100,8 @@ def main():
         if mode not in (["corner"], ["sample"], ["long"]):
             raise BenchError(f"cm_mode.txt: unknown mode {' '.join(mode)}")
         expected = DIFFERENTIAL_LONG if mode == ["long"] else DIFFERENTIAL
-        table = {(state, code): points(folder, state, code, expected) for code in CODES for state in STATES}
+        codes = CODES_LONG if mode == ["long"] else CODES
+        table = {(state, code): points(folder, state, code, expected) for code in codes for state in STATES}
         error, state, code, vd = worst_error(table)
         leak = table["idle", 7][0.0][2]
         first, per_point, stepping = newton(os.path.join(folder, "run.log"))

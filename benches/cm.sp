@@ -61,47 +61,52 @@ foreach node dump s_p_up s_n_up s_p_dn s_n_dn
   alterparam nsk_$node = $&guess
 end
 
-* the ends and the middle of the control range in every pump state, at codes 2 and 7
+* the ends and the middle of the control range in every pump state at code 7, which bounds the
+* common-mode error at every corner and within 0.8 mV in every sample (doc/ci.rst, section Short
+* and long forms); the long form adds code 2. reset sets the trim sources back to code 0, so
+* code 7 is applied after it
 foreach state idle up dn both
   strcmp up_cmp $state up
   strcmp dn_cmp $state dn
   strcmp both_cmp $state both
+  strcmp idle_cmp $state idle
   let up_on = ($up_cmp = 0) + ($both_cmp = 0)
   let dn_on = ($dn_cmp = 0) + ($both_cmp = 0)
   alterparam st_up = $&up_on
   alterparam st_dn = $&dn_on
-  foreach code 2 7
-    let bit0 = 1.8 * ($code - 2 * floor($code / 2))
-    let bit1 = 1.8 * (floor($code / 2) - 2 * floor($code / 4))
-    let bit2 = 1.8 * floor($code / 4)
-    set trim0 = $&bit0
-    set trim1 = $&bit1
-    set trim2 = $&bit2
 
-    * the range source line is guessed between on and off from the pmos bias: nearest off at
-    * idle, nearer on with one source steered and nearest on with both. reset reloads the
-    * guesses but costs about 2 s on the extracted block, so it runs once a state.
-    let guess = $rest_pb + 0.6 - 0.15 * (($up_cmp = 0) + ($dn_cmp = 0)) - 0.3 * ($both_cmp = 0)
-    alterparam nsc_rp = $&guess
-    alterparam nsc_rpg = $&guess
-    if $code = 2
-      reset
-      echo newton reset
-    end
-    alter vtrim0 dc = $trim0
-    alter vtrim1 dc = $trim1
-    alter vtrim2 dc = $trim2
-    echo "v-sweep v(outp) v(outn) i(vd)" > cm_{$state}_{$code}.txt
-    foreach vd -1 0 1
-      alter vd dc = $vd
-      op
-      echo newton op 1
-      rusage totiter
-      let point_outp = v(outp)
-      let point_outn = v(outn)
-      let point_vd = i(vd)
-      echo "$vd $&point_outp $&point_outn $&point_vd" >> cm_{$state}_{$code}.txt
-    end
+  * the range source line is guessed between on and off from the pmos bias: nearest off at
+  * idle, nearer on with one source steered and nearest on with both. reset reloads the
+  * guesses but costs about 2 s on the extracted block, so it runs once a state.
+  let guess = $rest_pb + 0.6 - 0.15 * (($up_cmp = 0) + ($dn_cmp = 0)) - 0.3 * ($both_cmp = 0)
+  alterparam nsc_rp = $&guess
+  alterparam nsc_rpg = $&guess
+  reset
+  echo newton reset
+  alter vtrim0 dc = 1.8
+  alter vtrim1 dc = 1.8
+  alter vtrim2 dc = 1.8
+  echo "v-sweep v(outp) v(outn) i(vd)" > cm_{$state}_7.txt
+  foreach vd -1 0 1
+    alter vd dc = $vd
+    op
+    echo newton op 1
+    rusage totiter
+    let point_outp = v(outp)
+    let point_outn = v(outn)
+    let point_vd = i(vd)
+    echo "$vd $&point_outp $&point_outn $&point_vd" >> cm_{$state}_7.txt
+  end
+
+  * ringing with the pump idle, from the operating point at Vd = 0 and the guesses of this
+  * state, so it needs no reset of its own; the undershoot comes about 60 ns after the kick, so
+  * steps of 10 ns, and the loop has settled 5 us after it (doc/ci.rst). The next state's reset
+  * starts the iteration count again.
+  if $idle_cmp = 0
+    alter vd dc = 0
+    tran 10n 5.5u 0 10n
+    let cm = (v(outp) + v(outn)) / 2
+    wrdata cm_ringing.txt cm
   end
 end
 
@@ -163,34 +168,7 @@ if sample < 0.5
       echo "$load $vd $&point_outp $&point_outn" >> cm_range.txt
     end
   end
-  alterparam nsc_pa_a = $rest_pa_a
-  alterparam nsc_pa_b = $rest_pa_b
-  alterparam nsc_vb = $rest_vb
-  alterparam nsc_gp = $rest_gp
-  alterparam nsc_gn = $rest_gn
-  alterparam nsc_da = $rest_da
-  alterparam nsc_na = $rest_na
-  alterparam nsc_db = $rest_db
-  alterparam nsc_cs_p = $rest_cs_p
-  alterparam nsc_cs_n = $rest_cs_n
-  alterparam nsc_cn_p = $rest_cn_p
-  alterparam nsc_cn_n = $rest_cn_n
-  alterparam nsc_rp = 0.85
-  alterparam nsc_rn = 0.15
-  alterparam nsc_rpg = 0.85
-  alterparam nsc_rng = 0.15
 end
 
-* ringing at code 7, pump idle, from the operating point at Vd = 0; the undershoot comes about
-* 60 ns after the kick, so steps of 10 ns, and the loop has settled 5 us after it (doc/ci.rst)
-alterparam st_up = 0
-alterparam st_dn = 0
-reset
-alter vtrim0 dc = 1.8
-alter vtrim1 dc = 1.8
-alter vtrim2 dc = 1.8
-tran 10n 5.5u 0 10n
-let cm = (v(outp) + v(outn)) / 2
-wrdata cm_ringing.txt cm
 .endc
 .end

@@ -26,14 +26,14 @@ def assert_fails(run, script, text):
 
 # common-mode operating points
 
-def cm_files(folder, offsets=None, leak=2e-9):
-    """the 24 points at a common mode of 0.9 V plus offsets[(state, code, vd)] in V; i(vd) is leak at
-    idle, code 7, Vd = 0 and the sense resistors' current elsewhere"""
+def cm_files(folder, offsets=None, leak=2e-9, vds=(-1.0, 0.0, 1.0)):
+    """the points of codes 2 and 7 at a common mode of 0.9 V plus offsets[(state, code, vd)] in V;
+    i(vd) is leak at idle, code 7, Vd = 0 and the sense resistors' current elsewhere"""
     offsets = offsets or {}
     for code in (2, 7):
         for state in STATES:
             rows = []
-            for vd in (-1.0, 0.0, 1.0):
+            for vd in vds:
                 common = 0.9 + offsets.get((state, code, vd), 0.0)
                 current = leak if (state, code, vd) == ("idle", 7, 0.0) else 1e-9 + vd / 60e6
                 rows.append((vd, common + vd / 2, common - vd / 2, current))
@@ -242,8 +242,8 @@ def range_file(folder, errors_mv=None):
     write_table(folder / "cm_range.txt", RANGE_COLUMNS, rows)
 
 
-def cm_folder(folder, offsets=None, leak=2e-9, zeta=0.7, mode="corner"):
-    cm_files(folder, offsets, leak)
+def cm_folder(folder, offsets=None, leak=2e-9, zeta=0.7, mode="corner", vds=(-1.0, 0.0, 1.0)):
+    cm_files(folder, offsets, leak, vds)
     range_file(folder, {(-5e-6, 0.0): -3.0, (5e-6, 1.0): 4.0})
     (folder / "cm_mode.txt").write_text(mode + "\n")
     (folder / "run.log").write_text(NEWTON_LOG)
@@ -252,15 +252,43 @@ def cm_folder(folder, offsets=None, leak=2e-9, zeta=0.7, mode="corner"):
 
 
 def test_cm_post_prints_the_figures_and_the_worst_point(tmp_path):
-    cm_folder(tmp_path, {("dn", 2, -1.0): -7e-3, ("up", 7, 1.0): 4e-3}, leak=-3.5e-9, zeta=0.5)
+    cm_folder(tmp_path, {("dn", 7, -1.0): -7e-3, ("up", 7, 1.0): 4e-3}, leak=-3.5e-9, zeta=0.5)
     run = run_post("cm.py", tmp_path)
     assert run.returncode == 0, run.stderr
     result = figures_of(run)
     assert result["error_mv"] == pytest.approx(7, rel=1e-6)
-    assert (result["error_up"], result["error_dn"], result["error_code"], result["error_vd"]) == (0, 1, 2, -1)
+    assert (result["error_up"], result["error_dn"], result["error_code"], result["error_vd"]) == (0, 1, 7, -1)
     assert result["leak_na"] == pytest.approx(-3.5, rel=1e-6)
     assert result["ringing_pct"] == pytest.approx(100 * math.exp(-math.pi * 0.5 / math.sqrt(0.75)), rel=1e-3)
-    assert "pump dn, code 2, Vd -1 V" in run.stdout
+    assert "pump dn, code 7, Vd -1 V" in run.stdout
+
+
+@pytest.mark.parametrize("mode", ["corner", "sample"])
+def test_cm_post_short_form_reads_code_7_only(tmp_path, mode):
+    # the short form runs code 7 alone; a code 2 file left in the folder is not read
+    cm_folder(tmp_path, {("dn", 2, -1.0): -30e-3, ("up", 7, 1.0): 4e-3}, mode=mode)
+    (tmp_path / "cm_both_2.txt").write_text("garbled\n")
+    run = run_post("cm.py", tmp_path)
+    assert run.returncode == 0, run.stderr
+    result = figures_of(run)
+    assert result["error_mv"] == pytest.approx(4, rel=1e-6)
+    assert result["error_code"] == 7
+
+
+def test_cm_post_long_form_reads_code_2(tmp_path):
+    cm_folder(tmp_path, {("dn", 2, -0.5): -7e-3, ("up", 7, 1.0): 4e-3}, mode="long",
+              vds=(-1.0, -0.5, 0.0, 0.5, 1.0))
+    run = run_post("cm.py", tmp_path)
+    assert run.returncode == 0, run.stderr
+    result = figures_of(run)
+    assert result["error_mv"] == pytest.approx(7, rel=1e-6)
+    assert (result["error_code"], result["error_vd"]) == (2, -0.5)
+
+
+def test_cm_post_long_form_fails_on_a_missing_code_2_file(tmp_path):
+    cm_folder(tmp_path, mode="long", vds=(-1.0, -0.5, 0.0, 0.5, 1.0))
+    (tmp_path / "cm_idle_2.txt").unlink()
+    assert_fails(run_post("cm.py", tmp_path), "cm.py", "cm_idle_2.txt")
 
 
 @pytest.mark.parametrize("leak", [4.99e-9, 5.01e-9, -5.01e-9])
@@ -279,8 +307,8 @@ def test_cm_post_fails_on_a_missing_file(tmp_path, name):
 
 
 @pytest.mark.parametrize("name, text", [
-    ("cm_up_2.txt", "v-sweep v(outp) v(outn) i(vd)\n-1 0.4 1.4 1e-9\n0 0.9 0.9 one\n1 1.4 0.4 1e-9\n"),
-    ("cm_up_2.txt", "v-sweep v(outp) v(outn) i(vd)\n-1 0.4 1.4 1e-9\n0 0.9 0.9\n1 1.4 0.4 1e-9\n"),
+    ("cm_up_7.txt", "v-sweep v(outp) v(outn) i(vd)\n-1 0.4 1.4 1e-9\n0 0.9 0.9 one\n1 1.4 0.4 1e-9\n"),
+    ("cm_up_7.txt", "v-sweep v(outp) v(outn) i(vd)\n-1 0.4 1.4 1e-9\n0 0.9 0.9\n1 1.4 0.4 1e-9\n"),
     ("cm_idle_7.txt", "v-sweep v(outp) v(outn) i(vd)\n-1 0.4 1.4 1e-9\n0 0.9 0.9 nan\n1 1.4 0.4 1e-9\n"),
     ("cm_ringing.txt", "time cm\n0 0.9\n5e-7 0.9\n6e-7 inf\n"),
     ("cm_ringing.txt", "time v(outp)\n0 0.9\n"),
@@ -295,8 +323,8 @@ def test_cm_post_fails_on_a_garbled_file(tmp_path, name, text):
 
 def test_cm_post_fails_on_a_missing_point(tmp_path):
     cm_folder(tmp_path)
-    write_table(tmp_path / "cm_both_2.txt", DC_COLUMNS, [(0.0, 0.9, 0.9, 1e-9), (1.0, 1.4, 0.4, 1e-9)])
-    assert_fails(run_post("cm.py", tmp_path), "cm.py", "cm_both_2.txt: no point at Vd = -1 V")
+    write_table(tmp_path / "cm_both_7.txt", DC_COLUMNS, [(0.0, 0.9, 0.9, 1e-9), (1.0, 1.4, 0.4, 1e-9)])
+    assert_fails(run_post("cm.py", tmp_path), "cm.py", "cm_both_7.txt: no point at Vd = -1 V")
 
 
 def test_cm_post_fails_on_an_unsettled_transient(tmp_path):
