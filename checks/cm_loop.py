@@ -1,8 +1,9 @@
-"""usage: python3 checks/cm_loop.py [--folder DIR] [--corner NAME ...] [--ringing]
+"""usage: python3 checks/cm_loop.py [--folder DIR] [--corner NAME ...] [--ringing] [--extracted FILE]
 
 The common-mode loop of chargepump in .ac at the corners of the specification, on the
-schematic netlists: loop gain with the loop broken at the sense node, and with --ringing
-the undershoot that the closed-loop common-mode impedance predicts at tt."""
+schematic netlists or, with --extracted, on the flat extracted block that signoff writes
+(cells.spice of a run folder): loop gain with the loop broken at the sense node, and with
+--ringing the undershoot that the closed-loop common-mode impedance predicts at tt."""
 import argparse
 import math
 import sys
@@ -103,10 +104,16 @@ def broken(netlist, net=BREAK_NET):
     return "\n".join(result) + "\n"
 
 
-def loop_deck(corner):
-    return (f"* common-mode loop gain, broken at {BREAK_NET}\n" + header(*corner) + broken(schematic()) + BENCH
+# the sense node and the node prefix in the schematic and in the flat extracted block
+SCHEMATIC_NAMES = (BREAK_NET, PROBE)
+EXTRACTED_NAMES = ("xcmfb_sense", "xdut")
+
+
+def loop_deck(corner, netlist=None, names=SCHEMATIC_NAMES):
+    net, probe = names
+    return (f"* common-mode loop gain, broken at {net}\n" + header(*corner) + broken(netlist or schematic(), net) + BENCH
             + ".control\nset wr_singlescale\nset wr_vecnames\nac dec 50 10 1g\n"
-            + f"let gain = -v({PROBE}.{BREAK_NET})/v({PROBE}.{BREAK_NET}_in)\n"
+            + f"let gain = -v({probe}.{net})/v({probe}.{net}_in)\n"
             + "wrdata loop.txt real(gain) imag(gain)\n.endc\n.end\n")
 
 
@@ -145,9 +152,9 @@ def least(results):
     return min(results, key=lambda name: results[name]["margin_deg"])
 
 
-def ringing_deck(corner, low):
+def ringing_deck(corner, low, netlist=None):
     sweep = "ac lin 500 10 5k" if low else "ac lin 20000 5k 100meg"
-    return ("* closed-loop common-mode impedance\n" + header(*corner) + schematic() + BENCH
+    return ("* closed-loop common-mode impedance\n" + header(*corner) + (netlist or schematic()) + BENCH
             + "iinjp 0 outp dc 0 ac 0.5\niinjn 0 outn dc 0 ac 0.5\n"
             + f".control\nset wr_singlescale\nset wr_vecnames\n{sweep}\nlet z = (v(outp) + v(outn)) / 2\nwrdata z.txt real(z) imag(z)\n.endc\n.end\n")
 
@@ -181,7 +188,19 @@ def main(argv=None):
     parser.add_argument("--folder", default=str(ROOT / "build" / "cm_loop"))
     parser.add_argument("--corner", action="append")
     parser.add_argument("--ringing", action="store_true")
+    parser.add_argument("--extracted")
     options = parser.parse_args(argv)
+    netlist, nodes = None, SCHEMATIC_NAMES
+    if options.extracted:
+        try:
+            netlist = Path(options.extracted).read_text()
+        except OSError as error:
+            print(f"cm_loop: {options.extracted}: {error.strerror}", file=sys.stderr)
+            return 1
+        if ".subckt chargepump " not in netlist.lower():
+            print(f"cm_loop: {options.extracted}: no subcircuit chargepump", file=sys.stderr)
+            return 1
+        nodes = EXTRACTED_NAMES
     folder = Path(options.folder)
     known = corners()
     names = options.corner or list(known)
@@ -190,7 +209,7 @@ def main(argv=None):
         for name in names:
             if name not in known:
                 raise SimulationError(f"no corner {name} in {LIMITS.name}")
-            run(loop_deck(known[name]), folder / name)
+            run(loop_deck(known[name], netlist, nodes), folder / name)
             results[name] = margin(*read_complex(folder / name / "loop.txt", "gain"))
             row = results[name]
             print(f"{name}: crossover {row['crossover_hz'] / 1e6:.3f} MHz, phase margin {row['margin_deg']:.1f} deg, "
@@ -201,7 +220,7 @@ def main(argv=None):
             parts = []
             for low in (True, False):
                 sub = folder / ("ringing_low" if low else "ringing_high")
-                run(ringing_deck(known["tt"], low), sub)
+                run(ringing_deck(known["tt"], low, netlist), sub)
                 parts.append(read_complex(sub / "z.txt", "z"))
             frequency = numpy.concatenate([parts[0][0], parts[1][0][parts[1][0] > parts[0][0][-1]]])
             impedance = numpy.concatenate([parts[0][1], parts[1][1][parts[1][0] > parts[0][0][-1]]])

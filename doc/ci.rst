@@ -210,4 +210,6 @@ The clean-clone CI runs of commits 2497a3b, 98c47cb and d9875c9 on an 8-core mac
 Fault stage with the redesigned common-mode feedback
 ----------------------------------------------------
 
-The two-core CI run of commit b231b65 (a clean clone, `taskset -c 0,1`, 4,610 s, exit 2) did not sign off. Its spec stage took 2,304 s, with a reset per point in the cm bench (mended in e07904a), and Monte Carlo sample 16 stopped on an overflow in a res_xhigh_po body during gmin stepping. Its fault stage took 1,937 s and missed cmfb_sense_open: on the extracted block of that layout fault the nets inside cp_cmfb carry names made from coordinates, so none of the cm bench's guesses land, every operating point falls back to gmin stepping, and at tt and fs_cold the run stopped on the same overflow. ss_hot, ff_cold and sf_hot read 466 to 474 mV, but an item with a run that gave no value does not count as failed. With source stepping in place of gmin stepping (`.option gminsteps=0`) the faulted run at tt stopped on the overflow as well. This is open.
+The two-core CI run of commit b231b65 (a clean clone, `taskset -c 0,1`, 4,610 s, exit 2) did not sign off. Its spec stage took 2,304 s, with a reset per point in the cm bench (mended in e07904a), and Monte Carlo sample 16 stopped on an overflow in a res_xhigh_po body during gmin stepping. Its fault stage took 1,937 s and missed cmfb_sense_open: on the extracted block of that layout fault the nets inside cp_cmfb carry names made from coordinates, so none of the cm bench's guesses land, every operating point falls back to gmin stepping, and at tt and fs_cold the run stopped on the same overflow. ss_hot, ff_cold and sf_hot read 466 to 474 mV, but an item with a run that gave no value does not count as failed. With source stepping in place of gmin stepping (`.option gminsteps=0`) the faulted run at tt stopped on the overflow as well.
+
+Cause and mend (commit e807c66). The overflow is the kit's res_xhigh_po body, whose resistance grows with the voltage across it (sqrt(1 + (1.304 Efac V)^2)). A node held only by drains and such a resistor can run away during Newton: the higher its voltage, the larger the resistance that holds it. Cold operating points of the schematic with xrs_p's sense end opened, at the five corners and twelve points each (pump idle, up, dn and both; Vd of -1, 0 and +1 V; no guesses), printed 1 to 5 such errors at every corner. With the preamplifier loads xrl_a and xrl_b and the DC path of vb, xrvb, replaced by linear resistors of the same value (a probe, not committed) they printed none; with only xrvb replaced, one remained at ff_cold; with the sense resistors or the range low-pass replaced, 1 to 5 remained. These four segments are now res_high_po_0p35 (doc/sizing.rst, section Common-mode feedback), whose model has no voltage term. The same probe on the new netlists printed no error at any corner, clean or with the sense end open, and the open sense end read 465 to 476 mV. On the extracted block of the layout fault (`signoff sim` of the cm bench in a patched copy of commit e807c66) every corner ran to its end with no error and cm_error read 465.4 to 475.9 mV, and the two-core CI run of 409ba5b caught the fault (section Whole CI run on two cores).

@@ -630,7 +630,7 @@ The steering form is better and is the one drawn, which is the form of Piloop ar
 Common-mode feedback
 --------------------
 
-cp_cmfb holds the outputs' common mode at VDD/2 (templates/cp_cmfb.spice.tcl, sized by piloop/cmfb.tcl). Two 30 MOhm sense resistors average outp and outn onto the node sense, each with a 0.2 pF MiM capacitor across it, and a divider of two 3 MOhm resistors makes vcm. The long resistors are chains of equal res_xhigh_po_0p35 segments of 101.7 um, whose length piloop/devices.tcl finds from the kit's resistance as it does for R2, and the short ones are segments of 13.59 um (100 kOhm). Every capacitor of the cell is made of 0.2 pF MiM units (9.85 um square).
+cp_cmfb holds the outputs' common mode at VDD/2 (templates/cp_cmfb.spice.tcl, sized by piloop/cmfb.tcl). Two 30 MOhm sense resistors average outp and outn onto the node sense, each with a 0.2 pF MiM capacitor across it, and a divider of two 3 MOhm resistors makes vcm. The long resistors are chains of equal res_xhigh_po_0p35 segments of 101.7 um, whose length piloop/devices.tcl finds from the kit's resistance as it does for R2, and the short ones, the preamplifier loads and the DC path of vb, are res_high_po_0p35 segments of 99.39 um (100 kOhm, piloop/devices.tcl high_length). Their nodes hang from drains, and from a cold start the voltage term of a res_xhigh_po body there drove Newton to an overflow (doc/ci.rst, section Fault stage with the redesigned common-mode feedback); the res_high_po model has no voltage term. At the 0.93 V across a load, the res_xhigh_po term moves a 13.59 um segment by 0.02 % (hand value from the model card: Efac 0.0416 per um, body factor 0.99984), so at one temperature the change of model leaves the loads where they were; the two models differ in temperature coefficient, and the figures in this manual are those of the res_high_po loads. Every capacitor of the cell is made of 0.2 pF MiM units (9.85 um square).
 
 One NMOS input pair compares sense with vcm, and every path to the outputs starts at its two outputs, so the paths share one offset.
 
@@ -769,19 +769,19 @@ layout/cp_core.tcl and layout/cp_bias.tcl draw the two cells in Magic Tcl, and l
    * - CMFB (cp_cmfb), amplifiers, common-mode and range devices
      - 8,979
      - 2,500
-   * - Sense resistors with the vcm divider and the range low-pass (segments of 101.7 um), and the short resistors (13.59 um)
-     - 9,715 and 136
+   * - Sense resistors with the vcm divider and the range low-pass (res_xhigh_po, segments of 101.7 um), and the short resistors (res_high_po, 99.39 um)
+     - 9,715 and 712
      - 12,000
    * - Sense, coupling, common-mode and low-pass capacitors with their dummy ring
      - 12,002
      - part of the filter's 19,000
    * - cp_cmfb whole
-     - 56,951 (areas.txt): the regions above, guard rings 665, channels and edges 25,454; 57,036 (signoff)
+     - 56,951 (areas.txt): the regions above, guard rings 665, channels and edges 24,878; 57,036 (signoff)
      - 2,500 + 12,000 + its share of 19,000
    * - Whole block with cp_cmfb, no filter yet
      - 135,070 (signoff)
      - about 46,500 with the filter, stretch row 50,000
 
-layout/cp_cmfb.tcl draws cp_cmfb with the kit's generators for its resistors and MiM units (layout/passives.tcl). The long segments stand in one row, the sense pair interleaved A B A B and the divider and the low-pass pair each A B B A, with a shorted dummy segment at each end. The short segments stand in a second row, xrl_a, xrvb, xrvb, xrl_b, with a dummy at each end. The MiM units form one array of 5 by 8 in a complete ring of dummy units tied to vss, each capacitor of outp point-symmetric to its partner on outn and xcr_p to xcr_n. Each common-mode stack shares a common centroid with its diode stack, the matched pairs stand in A B B A order with a dummy at each end, the ratio groups of the driver's mirrors are interleaved about their middle with end dummies (a group with an odd finger count is drawn at twice the fingers of half the width), the PMOS rows sit in an n-well ring tied to vdd, and the whole cell is inside one p+ ring tied to vss. The cp_cmfb figures are from the build of commit 91bfeda. The wide PMOS common-mode stacks (14 units of about 21 um in a row) set the cell's width at 293 um, and a little under half of the cell is channels and row ends beside narrower rows.
+layout/cp_cmfb.tcl draws cp_cmfb with the kit's generators for its resistors and MiM units (layout/passives.tcl). The long segments stand in one row, the sense pair interleaved A B A B and the divider and the low-pass pair each A B B A, with a shorted dummy segment at each end. The short res_high_po segments stand in a second row, xrl_a, xrvb, xrvb, xrl_b, with a dummy at each end; the kit's generator draws them with the same shapes as res_xhigh_po under another marker layer, so the row fits in the channel beside the long row and the cell's outline did not change. The MiM units form one array of 5 by 8 in a complete ring of dummy units tied to vss, each capacitor of outp point-symmetric to its partner on outn and xcr_p to xcr_n. Each common-mode stack shares a common centroid with its diode stack, the matched pairs stand in A B B A order with a dummy at each end, the ratio groups of the driver's mirrors are interleaved about their middle with end dummies (a group with an odd finger count is drawn at twice the fingers of half the width), the PMOS rows sit in an n-well ring tied to vdd, and the whole cell is inside one p+ ring tied to vss. The cp_cmfb figures are from the build of commit e807c66 (build/layout/areas.txt and `signoff run --only drawn`). The wide PMOS common-mode stacks (14 units of about 21 um in a row) set the cell's width at 293 um, and a little under half of the cell is channels and row ends beside narrower rows.
 
 The pump core is 3.7 times its budget and the bias and trim cell 5.8 times. About half of each is routing channels and row ends: every device has its own pins on metal 2, and the rows keep the widths of their widest members. The wider cascodes and sinks that the tables ask for added about 12,500 um2 to the pump core. The budget of Piloop architecture, section Layout, leaves 33,500 um2 for the CMFB, the sense resistors and the filter, so with the pump as drawn the block would come to about 92,000 um2. Shrinking the pump means sharing channels between rows, abutting devices with common diffusion, and cp_bias drawn as one interleaved array rather than rows. None of that was tried in this change.

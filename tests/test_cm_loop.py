@@ -159,3 +159,32 @@ def test_inductive_top_of_sweep_is_refused():
 def test_frequencies_that_do_not_rise_are_refused():
     with pytest.raises(SimulationError, match="rising"):
         cm_loop.impulse(numpy.array([2.0, 1.0]), numpy.array([1 - 1j, 1 - 1j]), numpy.array([0.0]))
+
+
+def test_extracted_netlist_that_is_missing_fails(tmp_path, capsys):
+    assert cm_loop.main(["--folder", str(tmp_path), "--corner", "tt", "--extracted", str(tmp_path / "none.spice")]) == 1
+    assert "none.spice" in capsys.readouterr().err
+
+
+def test_extracted_netlist_without_chargepump_fails(tmp_path, capsys):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt nokit a b\n.ends\n")
+    assert cm_loop.main(["--folder", str(tmp_path), "--corner", "tt", "--extracted", str(path)]) == 1
+    assert "no subcircuit chargepump" in capsys.readouterr().err
+
+
+def test_break_of_the_flat_extracted_names():
+    # the flat block that signoff extracts names the sense node xcmfb_sense inside chargepump
+    text = (".subckt chargepump vdd vss outp outn\n"
+            "X1 vss xcmfb_sense xcmfb_tail vss sky130_fd_pr__nfet_01v8 w=4 l=1\n.ends\n")
+    result = cm_loop.broken(text, cm_loop.EXTRACTED_NAMES[0])
+    assert "X1 vss xcmfb_sense_in xcmfb_tail vss" in result
+    assert "lbreak xcmfb_sense xcmfb_sense_in 1e9" in result
+
+
+def test_loop_deck_of_the_extracted_block_probes_its_own_names():
+    text = (".subckt chargepump vdd vss up dn trim0 trim1 trim2 ibias outp outn\n"
+            "X1 vss xcmfb_sense xcmfb_tail vss sky130_fd_pr__nfet_01v8 w=4 l=1\n.ends\n")
+    deck = cm_loop.loop_deck(("tt", 27, "nom", "nom"), text, cm_loop.EXTRACTED_NAMES)
+    assert "let gain = -v(xdut.xcmfb_sense)/v(xdut.xcmfb_sense_in)" in deck
+    assert "X1 vss xcmfb_sense_in xcmfb_tail vss" in deck
