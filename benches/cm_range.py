@@ -3,7 +3,7 @@ import sys
 
 from benchdata import BenchError, newton, read_columns
 
-LOADS = (-5e-6, 0.0, 5e-6)
+LOADS = (-5e-6, -2.5e-6, -1e-6, 0.0, 1e-6, 2.5e-6, 5e-6)
 DIFFERENTIAL = (-1.0, 0.0, 1.0)
 COMMON_MODE = 0.9
 

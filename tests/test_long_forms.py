@@ -47,7 +47,7 @@ def test_clamp_fails_on_missing_or_garbled_input(tmp_path, damage):
     assert run.stderr.startswith("clamp.py:") and "clamp_7.txt" in run.stderr
 
 
-LOADS = (-5e-6, 0.0, 5e-6)
+LOADS = (-5e-6, -2.5e-6, -1e-6, 0.0, 1e-6, 2.5e-6, 5e-6)
 RANGE_COLUMNS = ("load", "v-sweep", "v(outp)", "v(outn)")
 
 
@@ -91,7 +91,29 @@ def test_cm_range_worst_over_vd_in_both_orders(tmp_path, first, second):
     assert result["error_drawn_5ua_vd_minus1_mv"] == pytest.approx(first)
     assert result["error_pushed_5ua_vd_plus1_mv"] == pytest.approx(second)
     assert result["error_mv"] == pytest.approx(3)
-    assert len([name for name in result if name.startswith("error")]) == 9
+    assert len([name for name in result if name.startswith("error")]) == 21
+
+
+@pytest.mark.parametrize("first, second", [(6.0, -7.0), (-7.0, 6.0)])
+def test_cm_range_worst_at_the_partial_loads_in_both_orders(tmp_path, first, second):
+    range_folder(tmp_path, {(-2.5e-6, 1.0): first, (1e-6, -1.0): second})
+    run = run_post("cm_range.py", tmp_path)
+    assert run.returncode == 0, run.stderr
+    result = figures_of(run)
+    assert result["worst_mv"] == pytest.approx(7)
+    expected = (-2.5, 1) if abs(first) > abs(second) else (1, -1)
+    assert (result["worst_load_ua"], result["worst_vd"]) == pytest.approx(expected)
+    assert result["error_drawn_2p5ua_vd_plus1_mv"] == pytest.approx(first)
+    assert result["error_pushed_1ua_vd_minus1_mv"] == pytest.approx(second)
+
+
+def test_cm_range_fails_without_the_partial_loads(tmp_path):
+    # the form before the 1 and 2.5 uA loads returned
+    write_table(tmp_path / "cm_range.txt", RANGE_COLUMNS, range_rows(loads=(-5e-6, 0.0, 5e-6)))
+    (tmp_path / "run.log").write_text(NEWTON_LOG)
+    run = run_post("cm_range.py", tmp_path)
+    assert run.returncode != 0
+    assert "no point at a load of -2.5 uA" in run.stderr
 
 
 @pytest.mark.parametrize("damage", ["missing", "garbled", "short", "no_vd", "extra_vd", "twice", "swapped"])

@@ -45,10 +45,11 @@ foreach node dump s_p_up s_n_up s_p_dn s_n_dn
 end
 
 * drawn from and pushed into both outputs at the ends and the middle of the control range,
-* idle pump at code 7; loads of 1 and 2.5 uA need gmin stepping from every guess tried and gave a
-* false solution at tt, so they are left out (doc/ci.rst)
+* idle pump at code 7; loads of 1 and 2.5 uA still need gmin stepping from these guesses, and
+* since the res_high_po loads they land on the solution that the 0 and 5 uA points bracket
+* (doc/ci.rst, section Convergence)
 echo "load v-sweep v(outp) v(outn)" > cm_range.txt
-foreach load -5e-6 0 5e-6
+foreach load -5e-6 -2.5e-6 -1e-6 0 1e-6 2.5e-6 5e-6
   * the amplifier outputs and the range lines move far from rest under a load, so their
   * guesses move with it, in proportion to the load and from the first operating point
   let load_now = $load
