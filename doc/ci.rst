@@ -51,7 +51,7 @@ The bisection of the issue (cp_bias without its NMOS cascode-bias generator, the
 
 Mend. In the design, every nfet_01v8 of the steering logic, the cascode drivers and the trim switches is drawn at L = 0.2 um in place of 0.15 um, with the same widths (piloop/pump.tcl, netlists/cp_core.spice and cp_bias.spice). In the benches, the guesses of benches/nodesets.sp. The first-operating-point defaults lean the way that Newton recovers from: the pmos rails (vbp, vcp, bias_p) and the nmos pair tails low, the nmos rails (vbn, vcn) high. No tolerance, gmin or solver option was changed.
 
-The redesigned common-mode feedback (doc/sizing.rst) brought three more causes, found by operating points of the signoff decks at the five corners with scripts kept outside the project (not committed). Its range lines are either at a rail or conducting, and from a guess of the wrong state Newton fell back to gmin stepping. From a guess in between it finds either state, but the best level differs with the corner: the first operating point at ff_cold took 1,209 iterations with the driver diode da guessed at 0.75 V and 18 at 0.70 V, and the range source line at 0.85 V gave 20 to 23 a point at ss_hot and sf_hot, where 1.2 V gave 17. Under a 5 uA load the cascode sources cs_p and cs_n move by 0.1 V, and with every other node of the common-mode feedback at its exact value a guess of cs_n at rest still took 1,088 iterations where the exact one took 9. Mend, in the cm bench: the range source line is guessed from the PMOS bias pb of the first operating point, 0.6 V above it at idle, 0.45 V with one pump source steered and 0.3 V with both; the range sink line is guessed at 0.15 V; and the load points move the amplifier, range and cascode-source guesses in proportion to the load. A `reset`, which reloads the guesses, takes about 2 s on the extracted block, so the bench resets once per pump state and not per point: guesses that followed the last point, with a reset per point, took 81 s for a corner without its transient against 33 s without them. Loads of 1 and 2.5 uA in the long form cm_range fell back to gmin stepping from every guess tried, and one (+1 uA, Vd = +1 V at tt) landed on a false solution 524 mV high, so the long form keeps 0 and 5 uA. On the extracted block of commit e07904a the cm bench's first operating point takes 18 to 20 iterations and its later points 12 to 20, so cm_newton_point holds with no margin at ss_hot, ff_cold and fs_cold. In the Monte Carlo samples, which no Newton row judges, 8 of the 30 samples fell back to gmin stepping at one or more points and none stopped; with an earlier set of guesses one sample stopped on an overflow in a res_xhigh_po body during gmin stepping, which voids the run.
+The redesigned common-mode feedback (doc/sizing.rst) brought three more causes, found by operating points of the signoff decks at the five corners with scripts kept outside the project (not committed). Its range lines are either at a rail or conducting, and from a guess of the wrong state Newton fell back to gmin stepping. From a guess in between it finds either state, but the best level differs with the corner: the first operating point at ff_cold took 1,209 iterations with the driver diode da guessed at 0.75 V and 18 at 0.70 V, and the range source line at 0.85 V gave 20 to 23 a point at ss_hot and sf_hot, where 1.2 V gave 17. Under a 5 uA load the cascode sources cs_p and cs_n move by 0.1 V, and with every other node of the common-mode feedback at its exact value a guess of cs_n at rest still took 1,088 iterations where the exact one took 9. Mend, in the cm bench: the range source line is guessed from the PMOS bias pb of the first operating point, 0.6 V above it at idle, 0.45 V with one pump source steered and 0.3 V with both; the range sink line is guessed at 0.15 V; and the load points move the amplifier, range and cascode-source guesses in proportion to the load. A `reset`, which reloads the guesses, takes about 2 s on the extracted block, so the bench resets once per pump state and not per point: guesses that followed the last point, with a reset per point, took 81 s for a corner without its transient against 33 s without them. Loads of 1 and 2.5 uA in the long form cm_range fell back to gmin stepping from every guess tried, and one (+1 uA, Vd = +1 V at tt) landed on a false solution 524 mV high, so the long form keeps 0 and 5 uA. On the extracted block of commit e07904a the cm bench's first operating point took 18 to 20 iterations and its later points 12 to 20, so cm_newton_point held with no margin at ss_hot, ff_cold and fs_cold; in the two-core CI run of 41b2b45, with code 7 alone, they read 18 to 20 and 17 to 19. In the Monte Carlo samples, which no Newton row judges, 8 of the 30 samples fell back to gmin stepping at one or more points with codes 2 and 7 (CI run of 409ba5b), and 16 of 30 with code 7 alone (CI run of 41b2b45), at Vd of -1 or +1 V in the up, dn or both state; none stopped, and since the res_high_po loads none printed an error. Probes of the 35 decks of that run, kept outside the project, left the count at 15 to 16 when the guesses of the cascode sources were dropped, when the output guesses followed Vd through a reset before every point, and when a code 2 point or the Vd = 0 point went first; a guess between on and off for the range sink line, a guess taken from the state before, and guesses that followed the sign of the range line in the dn state each made it worse or moved it to other samples. In sample 9 the guessed nodes at Vd = -1 V lie within 14 mV of their values at 0 V, where Newton needs 16 iterations, so the cause is not in the guessed nodes and was not found. This keeps 16 cm samples over their 30 s line (section Bench times on two cores).
 
 tests/test_convergence_ngspice.py runs the short mismatch bench on the committed netlists at tt and fails above 150 iterations for the first operating point, above 20 a point or on any stepping. It read 10 and 9.3.
 
@@ -70,8 +70,8 @@ The benches in signoff/chargepump.toml are short forms. Each keeps the points th
      - codes 0 and 7; outputs at 0.4, 0.9 and 1.4 V; idle, up and dn
      - codes 0, 2 and 7; outputs from 0.4 to 1.4 V in 0.1 V; pulse gain at codes 0 and 7 and outputs of 0.45, 0.9 and 1.35 V
    * - cm
-     - codes 2 and 7; Vd of -1, 0 and +1 V; idle, up, dn and both; 5 uA drawn from and pushed into both outputs at code 7, idle, corners only; ringing with steps of 10 ns to 5 us after the kick
-     - Vd from -1 to +1 V in 0.5 V; the same load points; ringing with steps of 10 ns
+     - code 7; Vd of -1, 0 and +1 V; idle, up, dn and both; 5 uA drawn from and pushed into both outputs at code 7, idle, corners only; ringing with steps of 10 ns to 5 us after the kick
+     - codes 2 and 7; Vd from -1 to +1 V in 0.5 V; the same load points; ringing with steps of 10 ns
    * - trim
      - all eight codes, idle, up and dn
      - the same
@@ -80,7 +80,7 @@ The benches in signoff/chargepump.toml are short forms. Each keeps the points th
      - the same
    * - cm_range
      -
-     - no load and 5 uA drawn from and pushed into both outputs at Vd of -1, 0 and +1 V, idle, code 7
+     - no load, and 1, 2.5 and 5 uA drawn from and pushed into both outputs, at Vd of -1, 0 and +1 V, idle, code 7
    * - clamp
      -
      - dump voltage with the sinks 3 % and 6 % strong and weak, idle, codes 0 and 7
@@ -90,12 +90,14 @@ The benches in signoff/chargepump.toml are short forms. Each keeps the points th
 
 The worst mismatch lies at code 7 and an output of 1.4 V at every corner, and in every one of the 30 samples at an end of the range (0.4 or 1.4 V) at code 0 or 7. The long and the short form gave the same figure in each of the 30 samples and at each corner (`signoff sim` of both forms, with samples, on the tree of commit 2e5afa0; the corners are in doc/characterisation.rst). With the redesigned common-mode feedback the undershoot comes about 60 ns after the kick, and steps of 50 ns read it 1.4 to 3.6 points above the long form's 10 ns at the five corners (`make characterise` on the tree of commit 91bfeda), more than the 2 points that checks/short_long.py allows; 20 ns still read 2.1 points high at fs_cold. The short form now takes steps of 10 ns over 5 us after the kick and gave the long form's figure at every corner (`signoff sim` of commit e07904a). The error and leak figures of the two cm forms are the same at every corner.
 
+Since commit 41b2b45 the short cm form runs code 7 alone. In the CI run of 409ba5b (codes 2 and 7, post logs and the cm_*.txt files of build/signoff/chargepump/spec/cm) code 7 held the worst common-mode error at each of the five corners, and in the 30 samples the worst over both codes lay at most 0.78 mV (a twenty-fifth of the 20 mV limit) above the worst of code 7 alone; the largest, 8.73 mV in sample 12, was a code 7 point. `make characterise` of 41b2b45 gave the same cm_error, cm_ringing and cm_range from both forms at every corner (doc/characterisation.rst). The ringing now runs in the idle state after its three points, from the guesses of that state, so it needs no reset of its own, and the trims are set after each reset because a reset puts the trim sources back to code 0. The long cm_range form holds loads of 1 and 2.5 uA again: with the res_high_po loads their errors lie between those of no load and 5 uA at every corner (`signoff sim signoff/characterise.toml cm_range` on the tree of 41b2b45), but they still fall back to gmin stepping, 8 to 12 notes a corner, which no row judges outside CI.
+
 The cm_startup bench reads how far the common mode strays from 0.9 V after the ramp and after up is asserted, and when it last enters 20 mV of 0.9 V after the ramp and after up is released. A common mode that is still outside at the end of the run is printed as the whole time to the end (28 and 15 us) with startup_recovered or slew_recovered at 0. Its transients run with steps of 10 ns. On the schematic of the previous cp_cmfb (commit 4d7de5e) at tt, steps of 5 and 2 ns moved the start-up excursion by at most 1.2 mV of 733 mV and the recovery by at most 8 ns of 21.46 us, and left the slewing figures within 0.1 mV.
 
 Bench times on two cores
 ------------------------
 
-Each run below is one ngspice run of a short form on the extracted block, the deck written as signoff writes it for the tree of commit 2bbf718 and run alone with `taskset -c 0,1 ngspice -b run.sp`, one ngspice thread, one run after the other, on an otherwise idle 8-core machine on 25 December 2026, by a script kept outside the project and not committed. Times are wall seconds and include reading the kit's models and the extracted block, about 5 s on this machine. The lines are those of Piloop architecture, section Benches. Every run is within its line; cm at ff_cold, 39.4 s, is the closest to it.
+Each time below is the wall time of one ngspice run of a short form on the extracted block in the two-core CI run of commit 41b2b45 (a clean clone beside the project, `taskset -c 0,1`, under `env -i` with an empty HOME; read from the times of each run's command and log files in build/signoff/chargepump/spec), where signoff ran two at a time, one ngspice thread each. Cores 2 to 7 of the 8-core machine ran `make characterise` for the first 19 minutes of it. Times include reading the kit's models and the extracted block. The lines are those of Piloop architecture, section Benches.
 
 .. list-table::
    :header-rows: 1
@@ -107,51 +109,53 @@ Each run below is one ngspice run of a short form on the extracted block, the de
      - sf_hot
      - fs_cold
      - Line
-     - Samples 1 and 20
+     - 30 samples
      - Line
    * - mismatch
-     - 13.8
-     - 14.8
-     - 13.4
-     - 13.4
-     - 13.4
+     - 31 (15.1)
+     - 61 (14.7)
+     - 13
+     - 13
+     - 14
      - 35
-     - 12.6, 14.8
+     - 13 to 15
      - 25
    * - cm
-     - 30.6
-     - 35.8
-     - 39.4
-     - 33.3
-     - 34.6
+     - 34 (35.0)
+     - 32
+     - 34
+     - 32
+     - 35 (34.7)
      - 40
-     - 20.2, 22.6
+     - 25 to 32 in the 14 samples with no stepping, 34 to 71 in the 16 with stepping
      - 30
    * - trim
-     - 20.5
-     - 18.1
-     - 19.8
-     - 19.2
-     - 17.6
+     - 18
+     - 19
+     - 19
+     - 19
+     - 19
      - 25
      -
      -
    * - supply
-     - 12.5
-     - 12.9
-     - 11.9
-     - 11.7
-     - 10.9
+     - 11
+     - 12
+     - 12
+     - 12
+     - 11
      - 20
      -
      -
 
-The same decks run on cores 2 and 3 while the two-core CI run and `make characterise` held the other six cores took 10 to 20 % longer: trim at fs_cold took 26.4 s there, over its line, and cm at fs_cold 39.3 s.
+The mismatch runs at tt and ss_hot were the first two of the spec stage and overlapped drc, lvs and pex; the same decks run again as a pair on cores 0 and 1 of the idle machine took the times in brackets, as did cm at tt and fs_cold. So did two cm samples: sample 12 (no stepping) 26.6 s and sample 9 (six operating points with gmin stepping) 63.8 s.
+
+Every corner run is within its line. Of the cm samples, 16 of 30 are over the 30 s line, each by the gmin stepping of one to six of its twelve operating points; the samples with no stepping took 25 to 32 s, three of them over the line by 1 to 2 s. This is a miss, written in section Convergence. The 30 cm samples together took 1,191 s of the two cores' time.
 
 Whole CI run on two cores
 -------------------------
 
-A whole `bash .ci/run` from a clean clone of commit 2bbf718 beside the project, under `env -i` with an empty HOME, PATH and PDK_ROOT, pinned to two cores with `taskset -c 0,1` on the 8-core machine while cores 2 to 7 ran `make characterise` for part of the time, started at 11:10 on 25 December 2026 and exited 0 after 2,333 s (38.9 min) with SIGNOFF OPEN. The stages below are read from the log's times and signoff's own figures.
+A whole `bash .ci/run` from a clean clone of commit 41b2b45 beside the project, under `env -i` with an empty HOME, PATH and PDK_ROOT, pinned to two cores with `taskset -c 0,1` on the 8-core machine, started at 19:38 on 25 December 2026 and exited 0 after 2,336 s (38.9 min) with SIGNOFF OPEN and faults 3 of 3. The stages below are read from the log's times and signoff's own figures. The run of commit 409ba5b, the same tree with the cm bench at codes 2 and 7, exited 0 after 3,070 s with spec 1,268 s and faults 1,482 s.
 
 .. list-table::
    :header-rows: 1
@@ -159,41 +163,37 @@ A whole `bash .ci/run` from a clean clone of commit 2bbf718 beside the project, 
    * - Step
      - Two cores (s)
      - Line of the plan (min)
-   * - set-up and `make test` ("513 passed, 8 failed", the eight listed in tests/misses)
-     - 157
+   * - set-up and `make test` ("607 passed, 4 failed", the four listed in tests/misses)
+     - about 180
      -
    * - device and mismatch tables, netlists, layouts
-     - 188
+     - 127
      - 6 with the line above
    * - drc, lvs and pex, side by side
-     - 68
+     - 60
      - 3
    * - spec: mismatch, cm, trim and supply at five corners, 30 samples of mismatch and cm
-     - 783
+     - 1,050
      - 7 + 14
    * - faults: cascode_undersized, cmfb_sense_open, cmfb_sense_open_lvs
-     - 1,206
+     - 977
      - 13
    * - loop transients, not built
      -
      - 17
    * - whole run
-     - 2,333
+     - 2,336
      - 60
-
-The run of commit 2e5afa0 the hour before, on the same two cores, ended in SIGNOFF FAIL after 1,363 s: its pending rows cm_range and cm_ringing_mc had no row under them, and the cm bench stopped with a nodeset syntax error under the fault cmfb_sense_open. Commit 2bbf718 writes the two rows and adds the 1e15 Ohm resistors of the section Convergence.
-
-A clean-clone `bash .ci/run` of commit fa191b9 on all eight cores, under `env -i` with an empty HOME, exited 0 after 1,049 s with SIGNOFF OPEN: `make test` gave "514 passed, 8 failed", spec took 230 s and faults 641 s.
 
 Faults
 ------
 
-In the run above cascode_undersized took 134 s (its patch applied at 11:28:57, its signoff at 11:31:11), cmfb_sense_open_lvs 36 s, and cmfb_sense_open about 20 minutes for its five corners of the cm bench, two at a time. The fault stage took 1,206 s, over the 15 minutes that it may take on two cores by 5 minutes and over the plan's line of 13 minutes by 7. The cause is the layout fault itself: its extracted block names only the nets labelled in the top cell, so the guesses of benches/nodesets.sp land on their own resistors and not on the block, and every operating point of the cm bench falls back to gmin stepping, 670 to 1,200 Newton iterations each where the intact block takes 14 to 19. The patch still reads 490 mV of common-mode error at tt, and was not changed. Labels in the top cell of chargepump for the nets that the guesses need would give the guesses back, but those nets lie inside the subcells. That was not tried.
+In the run above cmfb_sense_open took about 16 minutes: its five corners of the cm bench, two at a time, took 181 to 375 s each on the faulted block, where every operating point falls back to gmin stepping (section Fault stage with the redesigned common-mode feedback), and cm_error read 465.4 to 475.9 mV. The fault stage took 977 s, over the 15 minutes that it may take on two cores by 1.3 minutes and over the plan's line of 13 minutes by 3.3. The cause is the layout fault itself: its extracted block names only the ports, so no guess of benches/nodesets.sp lands on it. Labels in the top cell of chargepump for the nets that the guesses need would give the guesses back, but those nets lie inside the subcells and the extraction of a failed LVS names nets by their coordinates; that was not tried.
 
 Budget
 ------
 
-The two-core run took 38.9 of its 60 minutes. The benches still to come have these lines in Piloop architecture, section Benches: calibration and loopac 25 s a corner each, lock and ripple 120 s and settling 180 s. At five corners on two cores that is 2.1 minutes of DC and .ac benches, which the spec stage's 21 minutes hold beside the 13 minutes measured, and 17.5 minutes of loop transients, which the plan's 17 minutes nearly hold. The sum, 38.9 + 2.1 + 17.5 = 58.5 minutes, leaves 1.5 minutes for the faults of the loop benches, r2_shorted among them, so the fault stage has to come down by the 5 minutes above before those faults land.
+The two-core run took 38.9 of its 60 minutes. The benches still to come have these lines in Piloop architecture, section Benches: calibration and loopac 25 s a corner each, lock and ripple 120 s and settling 180 s. At five corners on two cores that is 2.1 minutes of DC and .ac benches and 17.5 minutes of loop transients, 58.5 minutes in all, which leaves 1.5 minutes for the faults of the loop benches, r2_shorted among them. The fault stage has to come down by the 3.3 minutes above, and the cm samples by their stepping, before those land.
 
 Mismatch samples after the netlist change
 -----------------------------------------

@@ -99,7 +99,7 @@ Every case below holds for the plan as written. The benches they concern are not
    * - SR-4
      - The cm bench holds Vd at -0.9, 0 and +0.9 V, so the outputs reach only 0.45 and 1.35 V, while the control range ends at 0.4 and 1.4 V. A common-mode source that needs 0.43 V would pass.
      - The cm bench runs at Vd = -1.0, 0 and +1.0 V, in the corner and Monte Carlo runs, and adds the up-only and dn-only pump states.
-     - Built: benches/cm.sp sweeps Vd over -1, 0 and +1 V in all four pump states at codes 2 and 7, at the five corners and in the 30 samples. cm_error_mc is missed (DR-13).
+     - Built: benches/cm.sp sweeps Vd over -1, 0 and +1 V in all four pump states at code 7, which bounds the error (doc/ci.rst, section Short and long forms), at the five corners and in the 30 samples; its long form adds code 2. cm_error_mc is met at 8.73 mV (two-core CI run of 41b2b45).
    * - SR-5
      - The budget counts the sense resistors at 20 MOhm hot with low resistors, but no run applies the temperature drift to them, so hot ripple reads 0.3 to 0.5 mV low against a budget with no margin.
      - The crossing study scales the sense resistors, as well as R2, by the model card's coefficient, and runs ripple at 125 C with low resistors against 5 mV.
@@ -138,7 +138,7 @@ cp_cmfb departs from the form of Piloop architecture, section Common-mode feedba
      - moderate
      - Up held alone for 3 us at code 7 with the up sources 3 % narrow moves the common mode 45 to 68 mV, and one gate line falls to 0.00 to 0.07 uA and must slew back.
      - A floor current in each gate line, and the fixes of DR-12 and DR-14.
-     - Floors xfl_n and xfl_p hold each gate line at about 0.2 uA. The slewing case of the long form cm_startup, up held for 3 us at code 7 with 3 % of Ip drawn from both outputs before and during it, moves the common mode by 14.6 to 17.2 mV at the five corners and never leaves 20 mV (`make characterise` on the tree of commit 91bfeda). A step of the load is CR-1.
+     - Floors xfl_n and xfl_p hold each gate line at about 0.2 uA. The slewing case of the long form cm_startup, up held for 3 us at code 7 with 3 % of Ip drawn from both outputs before and during it, moves the common mode by 14.6 to 17.3 mV at the five corners and never leaves 20 mV (`make characterise` on the tree of commit 41b2b45). A step of the load is CR-1.
    * - DR-16
      - moderate
      - The quiescent current is the difference of 6.25 uA and about 5.8 uA, so mirror errors are multiplied about 14 times: 0.46 uA mean, 0.17 uA sigma and 0.015 uA least over 30 samples, 0.33 uA at fs_cold.
@@ -195,7 +195,7 @@ cp_cmfb was redesigned for RR-3 (doc/sizing.rst, section Common-mode feedback). 
      - moderate
      - With vdd and ibias ramped over 2 us the common mode went to the rail for 6 to 12 us and was last outside 20 mV 11.4 to 30.5 us after the ramp, because xcr_p on vss held the range sources fully on while vdd rose.
      - Tie xcr_p to vdd and shorten the range low-pass.
-     - Open. xcr_p is tied to vdd. The low-pass was not shortened, because with 2 segments and 0.4 pF the loop rang past 60 % under a steady 5 uA load at every corner. The common mode now sits near 0.5 V until the range gates have come down, overshoots to about 1.1 V and is back within 20 mV 20.3 to 24.6 us after the ramp at four corners and still 20.3 mV away at the end of the 30 us run at ss_hot (`make characterise` on the tree of commit 91bfeda). tests/test_cm_startup_ngspice.py holds 10 us at tt and is listed in tests/misses.
+     - Open. xcr_p is tied to vdd. The low-pass was not shortened, because with 2 segments and 0.4 pF the loop rang past 60 % under a steady 5 uA load at every corner. The common mode now sits near 0.5 V until the range gates have come down, overshoots to about 1.1 V and is back within 20 mV 20.3 to 24.6 us after the ramp at four corners and still 20.3 mV away at the end of the 30 us run at ss_hot (`make characterise` on the trees of commits 91bfeda and 41b2b45, which gave the same figures to 0.1 us). tests/test_cm_startup_ngspice.py holds 10 us at tt and is listed in tests/misses.
    * - CR-5
      - minor
      - At fs_cold the preamplifier tail had 79 mV across it against a Vdsat of 81 mV.
@@ -222,7 +222,7 @@ A second reading of the landed pump and common-mode feedback, listed in Design r
      - serious
      - Whole CI took 5,424 and 5,631 s on 8 cores against 60 minutes on two, and every bench was 5 to 10 times over its line.
      - Short forms in CI and long forms in `make characterise`, the short form's worst held against the long form's by checks/short_long.py.
-     - Short and long forms built (doc/ci.rst, section Short and long forms). Every bench runs within its line on two cores, and the two-core CI run of 2bbf718 took 38.9 minutes, so piloop:ci:two_core_hour left signoff/pending. Open: its fault stage took 20 minutes against 15, because the layout fault cmfb_sense_open leaves the cm bench without its guesses (doc/ci.rst, section Faults).
+     - Short and long forms built (doc/ci.rst, section Short and long forms). The two-core CI run of 41b2b45 took 38.9 minutes and every corner run is within its line. Open: 16 of the 30 cm samples are over their 30 s line by gmin stepping at Vd of -1 or +1 V, and the fault stage took 977 s against 15 minutes, because the layout fault cmfb_sense_open leaves the cm bench without its guesses (doc/ci.rst, sections Convergence, Bench times on two cores and Faults).
    * - RR-2
      - serious
      - On the extracted block every DC point fell back to gmin stepping: 236 Newton iterations for the mismatch deck's first operating point and 2,534 for one sweep of 11 points.
