@@ -741,6 +741,38 @@ The loop was broken at sense, at the gate of the input device, with `python3 che
 
 The margin is least at ff_cold, 45.5 deg at 15.5 MHz, where the preamplifier has most gain. These runs are on the schematic netlists of commit 91bfeda, not on the extracted block. With --ringing the script computes the common-mode impedance of the closed loop at tt and turns it into the response to a charge impulse: it predicts an undershoot of 11.49 % after a 20 fC kick, against 12.24 % from the transient of the long form of the cm bench on the same schematic (tests/test_cm_ringing_ngspice.py, which holds the two within a factor of 1.45).
 
+On the extracted block (`python3 checks/cm_loop.py --extracted FILE --ringing`, FILE the cells.spice that `signoff run` of commit e807c66 wrote for the cm bench at tt; the corner sets the models, the netlist is the same at every corner) the loop reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Crossover (MHz)
+     - Phase margin (deg)
+     - Least phase above unity gain (deg)
+   * - tt
+     - 6.684
+     - 58.6
+     - -123.6
+   * - ss_hot
+     - 3.563
+     - 67.5
+     - -119.9
+   * - ff_cold
+     - 8.367
+     - 54.8
+     - -128.7
+   * - sf_hot
+     - 5.295
+     - 63.1
+     - -122.4
+   * - fs_cold
+     - 8.201
+     - 52.8
+     - -126.1
+
+The extracted block crosses over at about half the schematic's frequency with 7 to 9 deg more margin; the least margin is 52.8 deg at fs_cold. Its ringing prediction at tt is 2.43 %, against 7.87 % from the transient of the short cm bench on the extracted block (CI run of 41b2b45): a factor of 3.2, outside the 1.45 that holds on the schematic. The closed-loop impedance there is resistive at 4.35 kOhm up to 5 kHz and capacitive at 3.4 pF (both outputs together) at 50 and 100 MHz, which matches the 11.6 mV excursion of the bench's 2 x 20 fC. Where the extracted prediction loses the rest of the undershoot was not found; the comparison that the tests hold is the schematic one above.
+
 Layout and area
 ---------------
 
