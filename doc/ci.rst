@@ -51,7 +51,7 @@ The bisection of the issue (cp_bias without its NMOS cascode-bias generator, the
 
 Mend. In the design, every nfet_01v8 of the steering logic, the cascode drivers and the trim switches is drawn at L = 0.2 um in place of 0.15 um, with the same widths (piloop/pump.tcl, netlists/cp_core.spice and cp_bias.spice). In the benches, the guesses of benches/nodesets.sp. The first-operating-point defaults lean the way that Newton recovers from: the pmos rails (vbp, vcp, bias_p) and the nmos pair tails low, the nmos rails (vbn, vcn) high. No tolerance, gmin or solver option was changed.
 
-The redesigned common-mode feedback (doc/sizing.rst) brought three more causes, found by operating points of the signoff decks at the five corners with scripts kept outside the project (not committed). Its range lines are either at a rail or conducting, and from a guess of the wrong state Newton fell back to gmin stepping. From a guess in between it finds either state, but the best level differs with the corner: the first operating point at ff_cold took 1,209 iterations with the driver diode da guessed at 0.75 V and 18 at 0.70 V, and the range source line at 0.85 V gave 20 to 23 a point at ss_hot and sf_hot, where 1.2 V gave 17. Under a 5 uA load the cascode sources cs_p and cs_n move by 0.1 V, and with every other node of the common-mode feedback at its exact value a guess of cs_n at rest still took 1,088 iterations where the exact one took 9. Mend, in the cm bench: the range source line is guessed from the PMOS bias pb of the first operating point, 0.6 V above it at idle, 0.45 V with one pump source steered and 0.3 V with both; the range sink line is guessed at 0.15 V; and the load points move the amplifier, range and cascode-source guesses in proportion to the load. A `reset`, which reloads the guesses, takes about 2 s on the extracted block, so the bench resets once per pump state and not per point: guesses that followed the last point, with a reset per point, took 81 s for a corner without its transient against 33 s without them. Loads of 1 and 2.5 uA in the long form cm_range fell back to gmin stepping from every guess tried, and one (+1 uA, Vd = +1 V at tt) landed on a false solution 524 mV high, so the long form keeps 0 and 5 uA. On the extracted block of commit e07904a the cm bench's first operating point took 18 to 20 iterations and its later points 12 to 20, so cm_newton_point held with no margin at ss_hot, ff_cold and fs_cold; in the two-core CI run of 41b2b45, with code 7 alone, they read 18 to 20 and 17 to 19. In the Monte Carlo samples, which no Newton row judges, 8 of the 30 samples fell back to gmin stepping at one or more points with codes 2 and 7 (CI run of 409ba5b), and 16 of 30 with code 7 alone (CI run of 41b2b45), at Vd of -1 or +1 V in the up, dn or both state; none stopped, and since the res_high_po loads none printed an error. Probes of the 35 decks of that run, kept outside the project, left the count at 15 to 16 when the guesses of the cascode sources were dropped, when the output guesses followed Vd through a reset before every point, and when a code 2 point or the Vd = 0 point went first; a guess between on and off for the range sink line, a guess taken from the state before, and guesses that followed the sign of the range line in the dn state each made it worse or moved it to other samples. In sample 9 the guessed nodes at Vd = -1 V lie within 14 mV of their values at 0 V, where Newton needs 16 iterations, so the cause is not in the guessed nodes and was not found. This keeps 16 cm samples over their 30 s line (section Bench times on two cores).
+The redesigned common-mode feedback (doc/sizing.rst) brought three more causes, found by operating points of the signoff decks at the five corners with scripts kept outside the project (not committed). Its range lines are either at a rail or conducting, and from a guess of the wrong state Newton fell back to gmin stepping. From a guess in between it finds either state, but the best level differs with the corner: the first operating point at ff_cold took 1,209 iterations with the driver diode da guessed at 0.75 V and 18 at 0.70 V, and the range source line at 0.85 V gave 20 to 23 a point at ss_hot and sf_hot, where 1.2 V gave 17. Under a 5 uA load the cascode sources cs_p and cs_n move by 0.1 V, and with every other node of the common-mode feedback at its exact value a guess of cs_n at rest still took 1,088 iterations where the exact one took 9. Mend, in the cm bench: the range source line is guessed from the PMOS bias pb of the first operating point, 0.6 V above it at idle, 0.45 V with one pump source steered and 0.3 V with both; the range sink line is guessed at 0.15 V; and the load points move the amplifier, range and cascode-source guesses in proportion to the load. A `reset`, which reloads the guesses, takes about 2 s on the extracted block, so the bench resets once per pump state and not per point: guesses that followed the last point, with a reset per point, took 81 s for a corner without its transient against 33 s without them. Loads of 1 and 2.5 uA in the long form cm_range fell back to gmin stepping from every guess tried, and one (+1 uA, Vd = +1 V at tt) landed on a false solution 524 mV high, so the long form keeps 0 and 5 uA. On the extracted block of commit e07904a the cm bench's first operating point took 18 to 20 iterations and its later points 12 to 20, so cm_newton_point held with no margin at ss_hot, ff_cold and fs_cold; in the two-core CI run of 41b2b45, with code 7 alone, they read 18 to 20 and 17 to 19. In the Monte Carlo samples, which no Newton row judges, 8 of the 30 samples fell back to gmin stepping at one or more points with codes 2 and 7 (CI run of 409ba5b), and 16 of 30 with code 7 alone (CI run of 41b2b45), at Vd of -1 or +1 V in the up, dn or both state. None stopped, and since the res_high_po loads none printed an error. Probes of the 35 decks of that run, kept outside the project, left the count at 15 to 16 when the guesses of the cascode sources were dropped, when the output guesses followed Vd through a reset before every point, and when a code 2 point or the Vd = 0 point went first. A guess between on and off for the range sink line, a guess taken from the state before, and guesses that followed the sign of the range line in the dn state each made it worse or moved it to other samples. In sample 9 the guessed nodes at Vd = -1 V lie within 14 mV of their values at 0 V, where Newton needs 16 iterations, so the cause is not in the guessed nodes and was not found. This keeps 16 cm samples over their 30 s line (section Bench times on two cores).
 
 tests/test_convergence_ngspice.py runs the short mismatch bench on the committed netlists at tt and fails above 150 iterations for the first operating point, above 20 a point or on any stepping. It read 10 and 9.3.
 
@@ -90,14 +90,14 @@ The benches in signoff/chargepump.toml are short forms. Each keeps the points th
 
 The worst mismatch lies at code 7 and an output of 1.4 V at every corner, and in every one of the 30 samples at an end of the range (0.4 or 1.4 V) at code 0 or 7. The long and the short form gave the same figure in each of the 30 samples and at each corner (`signoff sim` of both forms, with samples, on the tree of commit 2e5afa0; the corners are in doc/characterisation.rst). With the redesigned common-mode feedback the undershoot comes about 60 ns after the kick, and steps of 50 ns read it 1.4 to 3.6 points above the long form's 10 ns at the five corners (`make characterise` on the tree of commit 91bfeda), more than the 2 points that checks/short_long.py allows; 20 ns still read 2.1 points high at fs_cold. The short form now takes steps of 10 ns over 5 us after the kick and gave the long form's figure at every corner (`signoff sim` of commit e07904a). The error and leak figures of the two cm forms are the same at every corner.
 
-Since commit 41b2b45 the short cm form runs code 7 alone. In the CI run of 409ba5b (codes 2 and 7, post logs and the cm_*.txt files of build/signoff/chargepump/spec/cm) code 7 held the worst common-mode error at each of the five corners, and in the 30 samples the worst over both codes lay at most 0.78 mV (a twenty-fifth of the 20 mV limit) above the worst of code 7 alone; the largest, 8.73 mV in sample 12, was a code 7 point. `make characterise` of 41b2b45 gave the same cm_error, cm_ringing and cm_range from both forms at every corner (doc/characterisation.rst). The ringing now runs in the idle state after its three points, from the guesses of that state, so it needs no reset of its own, and the trims are set after each reset because a reset puts the trim sources back to code 0. The long cm_range form holds loads of 1 and 2.5 uA again: with the res_high_po loads their errors lie between those of no load and 5 uA at every corner (`signoff sim signoff/characterise.toml cm_range` on the tree of 41b2b45), but they still fall back to gmin stepping, 8 to 12 notes a corner, which no row judges outside CI.
+Since commit 41b2b45 the short cm form runs code 7 alone. In the CI run of 409ba5b (codes 2 and 7, post logs and the cm_*.txt files of build/signoff/chargepump/spec/cm) code 7 held the worst common-mode error at each of the five corners, and in the 30 samples the worst over both codes lay at most 0.78 mV (a twenty-fifth of the 20 mV limit) above the worst of code 7 alone. The largest, 8.73 mV in sample 12, was a code 7 point. `make characterise` of 41b2b45 gave the same cm_error, cm_ringing and cm_range from both forms at every corner (doc/characterisation.rst). The ringing now runs in the idle state after its three points, from the guesses of that state, so it needs no reset of its own, and the trims are set after each reset because a reset puts the trim sources back to code 0. The long cm_range form holds loads of 1 and 2.5 uA again: with the res_high_po loads their errors lie between those of no load and 5 uA at every corner (`signoff sim signoff/characterise.toml cm_range` on the tree of 41b2b45), but they still fall back to gmin stepping, 8 to 12 notes a corner, which no row judges outside CI.
 
 The cm_startup bench reads how far the common mode strays from 0.9 V after the ramp and after up is asserted, and when it last enters 20 mV of 0.9 V after the ramp and after up is released. A common mode that is still outside at the end of the run is printed as the whole time to the end (28 and 15 us) with startup_recovered or slew_recovered at 0. Its transients run with steps of 10 ns. On the schematic of the previous cp_cmfb (commit 4d7de5e) at tt, steps of 5 and 2 ns moved the start-up excursion by at most 1.2 mV of 733 mV and the recovery by at most 8 ns of 21.46 us, and left the slewing figures within 0.1 mV.
 
 Bench times on two cores
 ------------------------
 
-Each time below is the wall time of one ngspice run of a short form on the extracted block in the two-core CI run of commit 41b2b45 (a clean clone beside the project, `taskset -c 0,1`, under `env -i` with an empty HOME; read from the times of each run's command and log files in build/signoff/chargepump/spec), where signoff ran two at a time, one ngspice thread each. Cores 2 to 7 of the 8-core machine ran `make characterise` for the first 19 minutes of it. Times include reading the kit's models and the extracted block. The lines are those of Piloop architecture, section Benches.
+Each time below is the wall time of one ngspice run of a short form on the extracted block in the two-core CI run of commit 41b2b45 (a clean clone beside the project, `taskset -c 0,1`, under `env -i` with an empty HOME). They are read from the times of each run's command and log files in build/signoff/chargepump/spec, where signoff ran two at a time, one ngspice thread each. Cores 2 to 7 of the 8-core machine ran `make characterise` for the first 19 minutes of it. Times include reading the kit's models and the extracted block. The lines are those of Piloop architecture, section Benches.
 
 .. list-table::
    :header-rows: 1
@@ -148,9 +148,9 @@ Each time below is the wall time of one ngspice run of a short form on the extra
      -
      -
 
-The mismatch runs at tt and ss_hot were the first two of the spec stage and overlapped drc, lvs and pex; the same decks run again as a pair on cores 0 and 1 of the idle machine took the times in brackets, as did cm at tt and fs_cold. So did two cm samples: sample 12 (no stepping) 26.6 s and sample 9 (six operating points with gmin stepping) 63.8 s.
+The mismatch runs at tt and ss_hot were the first two of the spec stage and overlapped drc, lvs and pex. The same decks run again as a pair on cores 0 and 1 of the idle machine took the times in brackets, as did cm at tt and fs_cold. So did two cm samples: sample 12 (no stepping) 26.6 s and sample 9 (six operating points with gmin stepping) 63.8 s.
 
-Every corner run is within its line. Of the cm samples, 16 of 30 are over the 30 s line, each by the gmin stepping of one to six of its twelve operating points; the samples with no stepping took 25 to 32 s, three of them over the line by 1 to 2 s. This is a miss, written in section Convergence. The 30 cm samples together took 1,191 s of the two cores' time.
+Every corner run is within its line. Of the cm samples, 16 of 30 are over the 30 s line, each by the gmin stepping of one to six of its twelve operating points. The samples with no stepping took 25 to 32 s, three of them over the line by 1 to 2 s. This is a miss, written in section Convergence. The 30 cm samples together took 1,191 s of the two cores' time.
 
 Whole CI run on two cores
 -------------------------
@@ -188,7 +188,7 @@ A whole `bash .ci/run` from a clean clone of commit 41b2b45 beside the project, 
 Faults
 ------
 
-In the run above cmfb_sense_open took about 16 minutes: its five corners of the cm bench, two at a time, took 181 to 375 s each on the faulted block, where every operating point falls back to gmin stepping (section Fault stage with the redesigned common-mode feedback), and cm_error read 465.4 to 475.9 mV. The fault stage took 977 s, over the 15 minutes that it may take on two cores by 1.3 minutes and over the plan's line of 13 minutes by 3.3. The cause is the layout fault itself: its extracted block names only the ports, so no guess of benches/nodesets.sp lands on it. Labels in the top cell of chargepump for the nets that the guesses need would give the guesses back, but those nets lie inside the subcells and the extraction of a failed LVS names nets by their coordinates; that was not tried.
+In the run above cmfb_sense_open took about 16 minutes: its five corners of the cm bench, two at a time, took 181 to 375 s each on the faulted block, where every operating point falls back to gmin stepping (section Fault stage with the redesigned common-mode feedback), and cm_error read 465.4 to 475.9 mV. The fault stage took 977 s, over the 15 minutes that it may take on two cores by 1.3 minutes and over the plan's line of 13 minutes by 3.3. The cause is the layout fault itself: its extracted block names only the ports, so no guess of benches/nodesets.sp lands on it. Labels in the top cell of chargepump for the nets that the guesses need would give the guesses back, but those nets lie inside the subcells and the extraction of a failed LVS names nets by their coordinates. That was not tried.
 
 Budget
 ------

@@ -99,7 +99,7 @@ Every case below holds for the plan as written. The benches they concern are not
    * - SR-4
      - The cm bench holds Vd at -0.9, 0 and +0.9 V, so the outputs reach only 0.45 and 1.35 V, while the control range ends at 0.4 and 1.4 V. A common-mode source that needs 0.43 V would pass.
      - The cm bench runs at Vd = -1.0, 0 and +1.0 V, in the corner and Monte Carlo runs, and adds the up-only and dn-only pump states.
-     - Built: benches/cm.sp sweeps Vd over -1, 0 and +1 V in all four pump states at code 7, which bounds the error (doc/ci.rst, section Short and long forms), at the five corners and in the 30 samples; its long form adds code 2. cm_error_mc is met at 8.73 mV (two-core CI run of 41b2b45).
+     - Built: benches/cm.sp sweeps Vd over -1, 0 and +1 V in all four pump states at code 7, which bounds the error (doc/ci.rst, section Short and long forms), at the five corners and in the 30 samples, and its long form adds code 2. cm_error_mc is met at 8.73 mV (two-core CI run of 41b2b45).
    * - SR-5
      - The budget counts the sense resistors at 20 MOhm hot with low resistors, but no run applies the temperature drift to them, so hot ripple reads 0.3 to 0.5 mV low against a budget with no margin.
      - The crossing study scales the sense resistors, as well as R2, by the model card's coefficient, and runs ripple at 125 C with low resistors against 5 mV.

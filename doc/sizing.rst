@@ -630,7 +630,7 @@ The steering form is better and is the one drawn, which is the form of Piloop ar
 Common-mode feedback
 --------------------
 
-cp_cmfb holds the outputs' common mode at VDD/2 (templates/cp_cmfb.spice.tcl, sized by piloop/cmfb.tcl). Two 30 MOhm sense resistors average outp and outn onto the node sense, each with a 0.2 pF MiM capacitor across it, and a divider of two 3 MOhm resistors makes vcm. The long resistors are chains of equal res_xhigh_po_0p35 segments of 101.7 um, whose length piloop/devices.tcl finds from the kit's resistance as it does for R2, and the short ones, the preamplifier loads and the DC path of vb, are res_high_po_0p35 segments of 99.39 um (100 kOhm, piloop/devices.tcl high_length). Their nodes hang from drains, and from a cold start the voltage term of a res_xhigh_po body there drove Newton to an overflow (doc/ci.rst, section Fault stage with the redesigned common-mode feedback); the res_high_po model has no voltage term. At the 0.93 V across a load, the res_xhigh_po term moves a 13.59 um segment by 0.02 % (hand value from the model card: Efac 0.0416 per um, body factor 0.99984), so at one temperature the change of model leaves the loads where they were; the two models differ in temperature coefficient, and the figures in this manual are those of the res_high_po loads. Every capacitor of the cell is made of 0.2 pF MiM units (9.85 um square).
+cp_cmfb holds the outputs' common mode at VDD/2 (templates/cp_cmfb.spice.tcl, sized by piloop/cmfb.tcl). Two 30 MOhm sense resistors average outp and outn onto the node sense, each with a 0.2 pF MiM capacitor across it, and a divider of two 3 MOhm resistors makes vcm. The long resistors are chains of equal res_xhigh_po_0p35 segments of 101.7 um, whose length piloop/devices.tcl finds from the kit's resistance as it does for R2, and the short ones, the preamplifier loads and the DC path of vb, are res_high_po_0p35 segments of 99.39 um (100 kOhm, piloop/devices.tcl high_length). Their nodes hang from drains, and from a cold start the voltage term of a res_xhigh_po body there drove Newton to an overflow (doc/ci.rst, section Fault stage with the redesigned common-mode feedback); the res_high_po model has no voltage term. At the 0.93 V across a load, the res_xhigh_po term moves a 13.59 um segment by 0.02 % (hand value from the model card: Efac 0.0416 per um, body factor 0.99984), so at one temperature the change of model leaves the loads where they were. The two models differ in temperature coefficient, and the figures in this manual are those of the res_high_po loads. Every capacitor of the cell is made of 0.2 pF MiM units (9.85 um square).
 
 One NMOS input pair compares sense with vcm, and every path to the outputs starts at its two outputs, so the paths share one offset.
 
@@ -741,7 +741,7 @@ The loop was broken at sense, at the gate of the input device, with `python3 che
 
 The margin is least at ff_cold, 45.5 deg at 15.5 MHz, where the preamplifier has most gain. These runs are on the schematic netlists of commit 91bfeda, not on the extracted block. With --ringing the script computes the common-mode impedance of the closed loop at tt and turns it into the response to a charge impulse: it predicts an undershoot of 11.49 % after a 20 fC kick, against 12.24 % from the transient of the long form of the cm bench on the same schematic (tests/test_cm_ringing_ngspice.py, which holds the two within a factor of 1.45).
 
-On the extracted block (`python3 checks/cm_loop.py --extracted FILE --ringing`, FILE the cells.spice that `signoff run` of commit e807c66 wrote for the cm bench at tt; the corner sets the models, the netlist is the same at every corner) the loop reads:
+On the extracted block (`python3 checks/cm_loop.py --extracted FILE --ringing`, FILE the cells.spice that `signoff run` of commit e807c66 wrote for the cm bench at tt) the loop reads as below. The corner sets the models, and the netlist is the same at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -771,7 +771,7 @@ On the extracted block (`python3 checks/cm_loop.py --extracted FILE --ringing`, 
      - 52.8
      - -126.1
 
-The extracted block crosses over at about half the schematic's frequency with 7 to 9 deg more margin; the least margin is 52.8 deg at fs_cold. Its ringing prediction at tt is 2.43 %, against 7.87 % from the transient of the short cm bench on the extracted block (CI run of 41b2b45): a factor of 3.2, outside the 1.45 that holds on the schematic. The closed-loop impedance there is resistive at 4.35 kOhm up to 5 kHz and capacitive at 3.4 pF (both outputs together) at 50 and 100 MHz, which matches the 11.6 mV excursion of the bench's 2 x 20 fC. Where the extracted prediction loses the rest of the undershoot was not found; the comparison that the tests hold is the schematic one above.
+The extracted block crosses over at about half the schematic's frequency with 7 to 9 deg more margin, and the least margin is 52.8 deg at fs_cold. Its ringing prediction at tt is 2.43 %, against 7.87 % from the transient of the short cm bench on the extracted block (CI run of 41b2b45): a factor of 3.2, outside the 1.45 that holds on the schematic. The closed-loop impedance there is resistive at 4.35 kOhm up to 5 kHz and capacitive at 3.4 pF (both outputs together) at 50 and 100 MHz, which matches the 11.6 mV excursion of the bench's 2 x 20 fC. Where the extracted prediction loses the rest of the undershoot was not found. The tests hold the schematic comparison above.
 
 Layout and area
 ---------------
@@ -814,6 +814,6 @@ layout/cp_core.tcl and layout/cp_bias.tcl draw the two cells in Magic Tcl, and l
      - 135,070 (signoff)
      - about 46,500 with the filter, stretch row 50,000
 
-layout/cp_cmfb.tcl draws cp_cmfb with the kit's generators for its resistors and MiM units (layout/passives.tcl). The long segments stand in one row, the sense pair interleaved A B A B and the divider and the low-pass pair each A B B A, with a shorted dummy segment at each end. The short res_high_po segments stand in a second row, xrl_a, xrvb, xrvb, xrl_b, with a dummy at each end; the kit's generator draws them with the same shapes as res_xhigh_po under another marker layer, so the row fits in the channel beside the long row and the cell's outline did not change. The MiM units form one array of 5 by 8 in a complete ring of dummy units tied to vss, each capacitor of outp point-symmetric to its partner on outn and xcr_p to xcr_n. Each common-mode stack shares a common centroid with its diode stack, the matched pairs stand in A B B A order with a dummy at each end, the ratio groups of the driver's mirrors are interleaved about their middle with end dummies (a group with an odd finger count is drawn at twice the fingers of half the width), the PMOS rows sit in an n-well ring tied to vdd, and the whole cell is inside one p+ ring tied to vss. The cp_cmfb figures are from the build of commit e807c66 (build/layout/areas.txt and `signoff run --only drawn`). The wide PMOS common-mode stacks (14 units of about 21 um in a row) set the cell's width at 293 um, and a little under half of the cell is channels and row ends beside narrower rows.
+layout/cp_cmfb.tcl draws cp_cmfb with the kit's generators for its resistors and MiM units (layout/passives.tcl). The long segments stand in one row, the sense pair interleaved A B A B and the divider and the low-pass pair each A B B A, with a shorted dummy segment at each end. The short res_high_po segments stand in a second row, xrl_a, xrvb, xrvb, xrl_b, with a dummy at each end. The kit's generator draws them with the same shapes as res_xhigh_po under another marker layer, so the row fits in the channel beside the long row and the cell's outline did not change. The MiM units form one array of 5 by 8 in a complete ring of dummy units tied to vss, each capacitor of outp point-symmetric to its partner on outn and xcr_p to xcr_n. Each common-mode stack shares a common centroid with its diode stack, the matched pairs stand in A B B A order with a dummy at each end, the ratio groups of the driver's mirrors are interleaved about their middle with end dummies (a group with an odd finger count is drawn at twice the fingers of half the width), the PMOS rows sit in an n-well ring tied to vdd, and the whole cell is inside one p+ ring tied to vss. The cp_cmfb figures are from the build of commit e807c66 (build/layout/areas.txt and `signoff run --only drawn`). The wide PMOS common-mode stacks (14 units of about 21 um in a row) set the cell's width at 293 um, and a little under half of the cell is channels and row ends beside narrower rows.
 
 The pump core is 3.7 times its budget and the bias and trim cell 5.8 times. About half of each is routing channels and row ends: every device has its own pins on metal 2, and the rows keep the widths of their widest members. The wider cascodes and sinks that the tables ask for added about 12,500 um2 to the pump core. The budget of Piloop architecture, section Layout, leaves 33,500 um2 for the CMFB, the sense resistors and the filter, so with the pump as drawn the block would come to about 92,000 um2. Shrinking the pump means sharing channels between rows, abutting devices with common diffusion, and cp_bias drawn as one interleaved array rather than rows. None of that was tried in this change.
