@@ -90,7 +90,7 @@ proc devices::read {file cell} {
                 error "devices: resistor segment $first in $file needs l and no m"
             }
             dict set segments $base [scan $number %d] [dict create name $first nets $nets \
-                device [string range $model 14 end] l [expr {double([dict get $parameters l])}] \
+                device [regsub {^sky130_fd_pr__} $model {}] l [expr {double([dict get $parameters l])}] \
                 w [expr {[dict exists $parameters w] ? double([dict get $parameters w]) : ""}]]
         } elseif {$model eq "sky130_fd_pr__cap_mim_m3_1"} {
             if {[llength $nets] != 2} {

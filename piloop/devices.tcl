@@ -29,8 +29,13 @@ proc piloop::devices::xhigh_resistance {l w {kit {}}} {
 
 # length whose resistance is target, before snapping
 proc piloop::devices::xhigh_length {target w {kit {}}} {
-    set r1 [xhigh_resistance 1.0 $w $kit]
-    set r2 [xhigh_resistance 2.0 $w $kit]
+    linear_length xhigh_resistance $target $w $kit
+}
+
+# length at which a resistance that is linear in length reaches target
+proc piloop::devices::linear_length {resistance target w kit} {
+    set r1 [$resistance 1.0 $w $kit]
+    set r2 [$resistance 2.0 $w $kit]
     expr {1.0 + ($target - $r1) / ($r2 - $r1)}
 }
 
@@ -46,9 +51,7 @@ proc piloop::devices::high_resistance {l w {kit {}}} {
 }
 
 proc piloop::devices::high_length {target w {kit {}}} {
-    set r1 [high_resistance 1.0 $w $kit]
-    set r2 [high_resistance 2.0 $w $kit]
-    expr {1.0 + ($target - $r1) / ($r2 - $r1)}
+    linear_length high_resistance $target $w $kit
 }
 
 # sky130_fd_pr__cap_mim_m3_1, sides in um
