@@ -6,10 +6,10 @@ namespace eval piloop::cmfb {
     variable divider_segments 4
     variable filter_segments 8
 
-    # res_high_po_0p35 segments of about 100 kOhm: one for each preamplifier load, two for the
-    # dc path of the fast stage's output. These nodes hang from drains, and res_xhigh_po's
-    # voltage term there ran Newton to overflow from a cold start (doc/ci.rst, section
-    # Convergence); res_high_po has no voltage term
+    # res_high_po_0p35 segments of about 100 kOhm, one for each preamplifier load and two for
+    # the dc path of the fast stage's output. These nodes hang from drains, and the voltage
+    # term of res_xhigh_po ran Newton there to an overflow from a cold start (doc/ci.rst,
+    # section Fault stage with the redesigned common-mode feedback)
     variable load_resistance 100e3
     variable vb_segments 2
 
@@ -20,8 +20,8 @@ namespace eval piloop::cmfb {
     # MOS devices, sized in doc/sizing.rst, section Common-mode feedback. Ratios are set by
     # counts of equal fingers: the 2.5 uA units of the bias mirrors, the 6 fingers of the
     # mirror diode on each driver side (1 to the gate line, 5 to the range copy) and the range
-    # devices against their diodes. The matched devices and their diodes are two series devices because the kit's
-    # models end at L = 20 um.
+    # devices against their diodes. The matched devices and their diodes are two series
+    # devices because the kit's models end at L = 20 um.
     variable held {
         xpb_n {nfet_01v8 4 2 2}        xpb_d {pfet_01v8 4 2 2}
         xpa_s {nfet_01v8 4 1 2}        xpa_r {nfet_01v8 4 1 2}

@@ -47,7 +47,7 @@ end
 * drawn from and pushed into both outputs at the ends and the middle of the control range,
 * idle pump at code 7; loads of 1 and 2.5 uA still need gmin stepping from these guesses, and
 * since the res_high_po loads they land on the solution that the 0 and 5 uA points bracket
-* (doc/ci.rst, section Convergence)
+* (doc/ci.rst, section Short and long forms)
 echo "load v-sweep v(outp) v(outn)" > cm_range.txt
 foreach load -5e-6 -2.5e-6 -1e-6 0 1e-6 2.5e-6 5e-6
   * the amplifier outputs and the range lines move far from rest under a load, so their
