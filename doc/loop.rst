@@ -21,7 +21,7 @@ with Kvco in Hz/V, which cancels the 2 pi of the pump. Without C1 the closed loo
 
    wn = sqrt(Ip Kvco / (N C))    zeta = wn R2 C / 2
 
-and the sizing inverts these for C and R2 from fn and zeta, then sets C1 = C / c_over_c1. C1 is the total differential capacitance across the outputs. The floating C1 that is drawn is the total less the other capacitance across the outputs, which is c_cm/2 (the two common-mode capacitors in series) and c_sense/2 (the two sense capacitors in series).
+and the sizing inverts these for C and R2 from fn and zeta, then sets C1 = C / c_over_c1. C1 is the total differential capacitance across the outputs. The floating C1 that is drawn is the total less the other capacitance across the outputs, which is c_cm/2 (the two common-mode capacitors in series) and c_sense/2 (the two sense capacitors in series). The block's own device and wiring capacitance across the outputs is not subtracted, so the total C1 of the extracted block is larger than the sized one, and the printed loop figures are those of the filter alone.
 
 Printed figures
 ---------------
