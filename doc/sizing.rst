@@ -373,9 +373,9 @@ The ibias diode is four fingers of 2.5 uA. The base leg of six fingers is always
 Steering logic and drivers
 --------------------------
 
-up and dn each pass two inverters (up_d is up delayed). The output steering signal up_out = OR(up, up_d) rises with up and falls with up_d, and the dump steering signal up_dump = NAND(up, up_d) falls with up_d and rises with up, so the cascode that turns on always moves before the one that turns off. A source is never left without a conducting cascode. With up and dn driven by edges as fast as the benches' 50 ps, the overlap costs a fixed charge per edge, which the pulse gain does not see.
+up and dn each pass two inverters (up_d is up delayed). The output steering signal up_out = OR(up, up_d) rises with up and falls with up_d, and the dump steering signal up_dump = NAND(up, up_d) falls with up_d and rises with up, so the cascode that turns on always moves before the one that turns off. A source is never left without a conducting cascode.
 
-The block's figures hold for up and dn driven with such edges. A small driver such as sky130_fd_sc_hd__buf_2 leaves a dead zone, in which short pulses deliver no charge.
+The benches that measure the charge of a pulse (the long form of the mismatch bench and checks/steering/compare.py) drive up and dn with edges of 50 ps, and the block's figures hold for such drive. With it, the overlap costs a fixed charge per edge, which the pulse gain does not see. A small driver such as sky130_fd_sc_hd__buf_2 leaves a dead zone, in which short pulses deliver no charge.
 
 The PMOS cascode gates are pulled down to vcp by an nfet and up to vcpoff by a pfet, helped by an nfet whose gate takes the complement, because a pfet whose source sits at vcpoff (1.0 to 1.2 V) has little gate drive at ss and -40 C. The NMOS cascode gates are pulled up to vcn and down to vcnoff by nfets. A pfet cannot pass vcn, which lies 0.8 to 1.0 V above vss, so the pull-up is an nfet whose conductance at that source voltage is small at the cold corners, and it is large (16 fingers of 6 um). The hand design kept the NMOS cascodes small (W = 20 um) for this pull-up. The tables now make them 90 um wide for their 0.12 V budget, and the drivers were not resized with them (see Pulse gain).
 
